@@ -1,0 +1,36 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+ENCODER := build/encoder
+
+.PHONY: all encoder stimulus test conversion signoff clean
+
+all: encoder
+
+encoder: $(ENCODER)/encoder.spice
+
+$(ENCODER)/encoder.json: rtl/encoder.sv
+	mkdir -p $(ENCODER)
+	yosys -q -l $(ENCODER)/yosys.log -p "read_slang rtl/encoder.sv; synth -top encoder -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	  stat -liberty $(LIBERTY); write_json $@"
+
+$(ENCODER)/encoder.spice: $(ENCODER)/encoder.json flow/write_spice.py
+	$(PYTHON) flow/write_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice encoder $@
+
+stimulus:
+	$(PYTHON) -m measure.stimulus
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one conversion of the 64-sample sine at the typical corner, with its figures
+conversion: encoder
+	signoff sim signoff/jarf.toml sine --corner tt
+
+signoff: encoder
+	signoff run signoff/jarf.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+JARF sine: 64-sample coherent record at 193.75 MHz on the whole circuit
+* full scale, 0.8 Vpp differential at 1.1 V common mode
+VSINP inp_src 0 sin(1.1 0.2 193.75meg)
+VSINN inn_src 0 sin(1.1 -0.2 193.75meg)
+.include bench/adc_harness.sp
+
+.options method=gear reltol=1e-3
+.save v(clk) v(dclk) v(q0) v(q1) v(q2) v(q3)
+
+.control
+tran 20p 176n
+set wr_singlescale
+set wr_vecnames
+wrdata sine.txt v(clk) v(dclk) v(q0) v(q1) v(q2) v(q3)
+.endc
+.end

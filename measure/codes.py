@@ -1,0 +1,67 @@
+"""Output codes of the whole converter, as the receiver captured them on DCLK."""
+import os
+
+import numpy as np
+
+from measure.common import MeasureError, read_table
+
+# A conversion sampled on a CLK falling edge is captured on the third DCLK rising edge after it
+# (input register, output register, then DCLK half a CLKD period later).
+LATENCY_EDGES = 3
+READ_AFTER_NS = 1.25
+BITS = 4
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def crossings(time, signal, level, rising):
+    """Times where signal crosses level in one direction, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def gray_to_binary(gray):
+    value, shifted = gray, gray >> 1
+    while shifted:
+        value ^= shifted
+        shifted >>= 1
+    return value
+
+
+def captured_codes(table, vdd, conversions):
+    """Sampling instants (CLK falling) and binary codes of the first `conversions` conversions."""
+    time = table["time"]
+    level = vdd / 2
+    samples = crossings(time, table["v(clk)"], level, rising=False)
+    edges = crossings(time, table["v(dclk)"], level, rising=True)
+    if len(samples) < conversions:
+        raise MeasureError(f"{len(samples)} CLK falling edges for {conversions} conversions")
+    codes = []
+    for sample in samples[:conversions]:
+        later = edges[edges > sample]
+        if len(later) < LATENCY_EDGES:
+            raise MeasureError(f"the record ends before conversion at {sample * 1e9:.3f} ns is captured")
+        read = later[LATENCY_EDGES - 1] + READ_AFTER_NS * 1e-9
+        if read > time[-1]:
+            raise MeasureError(f"the record ends before {read * 1e9:.3f} ns")
+        gray = 0
+        for bit in range(BITS):
+            if np.interp(read, time, table[f"v(q{bit})"]) > level:
+                gray |= 1 << bit
+        codes.append(gray_to_binary(gray))
+    return samples[:conversions], np.array(codes)
+
+
+def read_capture(path):
+    return read_table(path, ["time", "v(clk)", "v(dclk)"] + [f"v(q{bit})" for bit in range(BITS)])

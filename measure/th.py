@@ -1,0 +1,130 @@
+"""Track-and-hold figures from the th bench."""
+import numpy as np
+
+from measure.common import MeasureError, emit, main, read_figures, read_table, run_dir
+from measure.spectrum import RECORD_LENGTH, signal_and_noise
+
+SIGNAL_BIN = 31
+SETTLING_CYCLES = 4
+EVALUATION_DELAY = 0.95e-9
+REFERENCE_SPAN = 0.4
+SETTLE_LIMIT = 5e-3
+HOLD_END_MARGIN = 20e-12
+
+# Gate, drain, source and body of every device in the switch and its bootstrap, by column.
+# Each side's inner nodes are x<side>.<node>, "0" is ground.
+BOOTSTRAP_DEVICES = {
+    "mcp": ("clk", "clkb", "vddth", "vddth"),
+    "mcn": ("clk", "clkb", "0", "0"),
+    "mdp1": ("clkb", "clki", "vddth", "vddth"),
+    "mdn1": ("clkb", "clki", "0", "0"),
+    "mdp2": ("clki", "clkbd", "vddth", "vddth"),
+    "mdn2": ("clki", "clkbd", "0", "0"),
+    "msw": ("g", "in", "h", "b"),
+    "md": ("clkb", "h", "h", "0"),
+    "mb": ("clkbd", "b", "0", "0"),
+    "mt": ("g", "vddth", "t", "t"),
+    "ms": ("p", "t", "g", "t"),
+    "mi": ("g", "in", "b", "b"),
+    "mp1": ("g", "p", "b", "b"),
+    "mp2": ("clk", "p", "b", "0"),
+    "mpp": ("clk", "p", "vddth", "vddth"),
+    "mg1": ("vddth", "g", "x", "0"),
+    "mg2": ("clkb", "x", "0", "0"),
+}
+INNER_NODES = ("g", "t", "b", "p", "x", "h", "clkb", "clki", "clkbd")
+SIDES = {"p": "vip", "n": "vin"}
+
+
+def crossings(time, wave, level, falling):
+    above = wave > level
+    if falling:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def held_samples(time, difference, falls):
+    """The output difference at the evaluation instant after each falling edge of the record."""
+    if len(falls) < SETTLING_CYCLES + RECORD_LENGTH:
+        raise MeasureError(f"{len(falls)} falling clock edges, the record needs {SETTLING_CYCLES + RECORD_LENGTH}")
+    instants = falls[SETTLING_CYCLES:SETTLING_CYCLES + RECORD_LENGTH] + EVALUATION_DELAY
+    if instants[-1] > time[-1]:
+        raise MeasureError("the run ends before the last evaluation instant")
+    return np.interp(instants, time, difference)
+
+
+def settle_time(time, difference, falls, rises, scale):
+    """Worst time from a falling edge until the input-referred output stays within the limit of its held value."""
+    worst = 0.0
+    for fall in falls[SETTLING_CYCLES:SETTLING_CYCLES + RECORD_LENGTH]:
+        later = rises[rises > fall]
+        if len(later) == 0:
+            raise MeasureError(f"no rising clock edge after {fall * 1e9:.3f} ns")
+        end = later[0] - HOLD_END_MARGIN
+        window = (time >= fall) & (time <= end)
+        if window.sum() < 10:
+            raise MeasureError(f"too few points in the hold after {fall * 1e9:.3f} ns")
+        error = np.abs(difference[window] - np.interp(end, time, difference)) * scale
+        outside = np.nonzero(error > SETTLE_LIMIT)[0]
+        if len(outside) == 0:
+            continue
+        worst = max(worst, time[window][outside[-1]] - fall)
+    return worst
+
+
+def oxide_peak(table):
+    """Largest gate-to-drain, gate-to-source or gate-to-body voltage over the run, both sides."""
+    peak = 0.0
+    for side, pin in SIDES.items():
+        def node(name):
+            if name == "0":
+                return 0.0
+            if name in INNER_NODES:
+                return table[f"v(xt{side}.{name})"]
+            if name == "in":
+                return table[f"v({pin})"]
+            return table[f"v({name})"]
+
+        for gate, drain, source, body in BOOTSTRAP_DEVICES.values():
+            for other in (drain, source, body):
+                peak = max(peak, float(np.max(np.abs(node(gate) - node(other)))))
+    return peak
+
+
+def measure():
+    folder = run_dir()
+    columns = ["time", "v(vop)", "v(von)", "v(vip)", "v(vin)", "v(clk)", "v(r0)", "v(r16)", "v(vddth)"]
+    columns += [f"v(xt{side}.{name})" for side in SIDES for name in INNER_NODES]
+    table = read_table(folder / "th_tran.txt", columns)
+    figures = read_figures(folder / "run.log")
+    if "onoise_total" not in figures:
+        raise MeasureError("run.log holds no onoise_total from the noise analysis")
+
+    time = table["time"]
+    supply = float(np.median(table["v(vddth)"]))
+    falls = crossings(time, table["v(clk)"], supply / 2, falling=True)
+    rises = crossings(time, table["v(clk)"], supply / 2, falling=False)
+    difference = table["v(vop)"] - table["v(von)"]
+
+    span = float(np.mean(table["v(r16)"] - table["v(r0)"]))
+    if span <= 0.05:
+        raise MeasureError(f"ladder span {span:.4f} V; the replica followers are not working")
+    scale = REFERENCE_SPAN / span
+
+    samples = held_samples(time, difference, falls)
+    signal, distortion = signal_and_noise(samples, SIGNAL_BIN)
+    noise = figures["onoise_total"]
+
+    emit("sndr_db", 10 * np.log10(signal / distortion))
+    emit("noise_uv", noise * scale * 1e6)
+    emit("sndr_with_noise_db", 10 * np.log10(signal / (distortion + noise**2)))
+    emit("settle_ns", settle_time(time, difference, falls, rises, scale) * 1e9)
+    emit("oxide_peak_v", oxide_peak(table))
+    emit("follower_gain", span / REFERENCE_SPAN)
+
+
+if __name__ == "__main__":
+    main(measure)

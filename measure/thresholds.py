@@ -1,0 +1,111 @@
+"""Comparator thresholds from the DC sweep and the clocked staircase, and the linearity they give."""
+import os
+
+import numpy as np
+
+from measure.common import MeasureError, emit, main, read_table, run_dir
+from measure.linearity import dnl_inl, linearity_ok, rms, terminal_rms, worst
+
+COUNT = 15
+WINDOW_V = 0.008
+LEVEL_LEAD_S = 0.1e-9
+SAMPLE_DELAY_S = 1.9e-9
+
+
+def zero_crossing(x, y):
+    """The one x where y changes sign, interpolated linearly."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    sides = np.signbit(y)
+    steps = np.nonzero(sides[1:] != sides[:-1])[0]
+    if len(steps) != 1:
+        raise MeasureError(f"expected one zero crossing, found {len(steps)}")
+    i = steps[0]
+    return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
+
+
+def slope_at(x, y, at):
+    """dy/dx at x = at, from the two sweep points around it."""
+    x = np.asarray(x, dtype=float)
+    i = int(np.clip(np.searchsorted(x, at), 1, len(x) - 1))
+    return float((y[i] - y[i - 1]) / (x[i] - x[i - 1]))
+
+
+def rising_edges(time, clock, level):
+    above = clock > level
+    starts = np.nonzero(~above[:-1] & above[1:])[0]
+    return [float(time[i] + (level - clock[i]) * (time[i + 1] - time[i]) / (clock[i + 1] - clock[i])) for i in starts]
+
+
+def decisions(time, source, clock, outputs, half):
+    """Input level and output bits of every evaluation that the record holds in full.
+
+    The level is read just ahead of the evaluation edge and the output in the middle of the
+    following reset phase, where the encoder samples it.
+    """
+    levels, bits = [], []
+    for edge in rising_edges(time, clock, half):
+        if edge - LEVEL_LEAD_S < time[0] or edge + SAMPLE_DELAY_S > time[-1]:
+            continue
+        levels.append(np.interp(edge - LEVEL_LEAD_S, time, source))
+        bits.append([np.interp(edge + SAMPLE_DELAY_S, time, output) > half for output in outputs])
+    if not levels:
+        raise MeasureError("the clocked record holds no complete evaluation")
+    return np.array(levels), np.array(bits)
+
+
+def window_threshold(levels, bits, centre, window=WINDOW_V):
+    """Midway between the highest level read as 0 and the lowest read as 1 near centre."""
+    near = np.abs(levels - centre) <= window
+    low = levels[near & ~bits]
+    high = levels[near & bits]
+    if not len(low) or not len(high):
+        raise MeasureError(f"the staircase around {centre * 1e3:.1f} mV did not bracket the threshold")
+    if low.max() > high.min():
+        raise MeasureError(f"the decisions around {centre * 1e3:.1f} mV are not monotonic")
+    return float((low.max() + high.min()) / 2)
+
+
+def measure():
+    folder = run_dir()
+    taps = [f"v(r{k})" for k in range(17)]
+    outputs = [f"d{k}" for k in range(1, COUNT + 1)]
+    dc = read_table(folder / "thresholds_dc.txt", ["v-sweep", "vf", "a8", *taps, *outputs])
+    clocked = read_table(folder / "thresholds_clocked.txt",
+                         ["time", "v(dm)", "v(clke)", *[f"v(q{k})" for k in range(1, COUNT + 1)]])
+
+    # DC thresholds, and those of the ladder and followers alone
+    sweep = dc["v-sweep"]
+    dc_levels = np.array([zero_crossing(sweep, dc[name]) for name in outputs])
+    ladder_levels = np.array([
+        zero_crossing(sweep, dc["vf"] - (dc[f"v(r{k})"] - dc[f"v(r{16 - k})"])) for k in range(1, COUNT + 1)])
+
+    # gains at the middle threshold
+    middle = dc_levels[COUNT // 2]
+    follower_gain = slope_at(sweep, dc["vf"], middle)
+    stage1_gain = slope_at(sweep, dc["a8"], middle) / follower_gain
+    stage2_gain = slope_at(sweep, dc["d8"], middle) / slope_at(sweep, dc["a8"], middle)
+
+    # clocked thresholds
+    supply = float(os.environ.get("SIGNOFF_VDD") or np.max(clocked["v(clke)"]))
+    levels, bits = decisions(clocked["time"], clocked["v(dm)"], clocked["v(clke)"],
+                             [clocked[f"v(q{k})"] for k in range(1, COUNT + 1)], supply / 2)
+    clocked_levels = np.array([window_threshold(levels, bits[:, k], dc_levels[k]) for k in range(COUNT)])
+
+    dnl, inl = dnl_inl(clocked_levels)
+    emit("linearity_ok", linearity_ok(dnl, inl))
+    emit("dnl_max_lsb", abs(worst(dnl)))
+    emit("inl_max_lsb", abs(worst(inl)))
+    dc_dnl, dc_inl = dnl_inl(dc_levels)
+    emit("dc_dnl_max_lsb", abs(worst(dc_dnl)))
+    emit("dc_inl_max_lsb", abs(worst(dc_inl)))
+    emit("ladder_offset_mv", terminal_rms(ladder_levels) * 1e3)
+    emit("preamp_offset_mv", rms(dc_levels - ladder_levels) * 1e3)
+    emit("slice_offset_mv", rms(clocked_levels - dc_levels) * 1e3)
+    emit("follower_gain", follower_gain)
+    emit("stage1_gain", stage1_gain)
+    emit("stage2_gain", stage2_gain)
+
+
+if __name__ == "__main__":
+    main(measure)

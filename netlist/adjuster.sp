@@ -1,0 +1,128 @@
+* adjuster: starved DELAY stage, matched A and B chains with DUTY units, clock drivers
+.subckt adjuster CLK DUTY0 DUTY1 DUTY2 DELAY0 DELAY1 DELAY2 CLKE CLKD DCLK VBN VBP VDD VSS
+
+* local bias rails
+* The starving devices are short-channel copies of local diodes fed from VBN and VBP. At L = 1 a
+* 1 mA source holds several pF of channel charge, which idles at the rail and is dumped into the
+* output when the switch closes, so the edge follows the switch resistance instead of C V / I.
+XMLP VBNL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=5 $ 5 x 20 uA from VBP
+XMLN VBNL VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, starving unit cell
+XMKN VBPL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=5 $ 5 x 20 uA from VBN
+XMKP VBPL VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, starving unit cell
+XCBN VBNL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the edge kicks to about 10 mV
+XCBP VBPL VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* delay stage
+* The DELAY units sit on d1 and d2, which always move in opposite directions, so every CLK edge
+* sees one PMOS-charged and one NMOS-discharged copy of the same load.
+XSD1 CLK D1 VBNL VBPL VDD VSS adjuster_starve
+XR1A D1 R1A VDD VSS adjuster_inv wn=2 wp=4
+XR1B R1A R1 VDD VSS adjuster_inv wn=3 wp=6
+XSD2 R1 D2 VBNL VBPL VDD VSS adjuster_starve
+XR2 D2 M VDD VSS adjuster_inv wn=8 wp=16
+
+* fixed load, 2 units a node
+XF1A D1 VDD VSS adjuster_unit
+XF1B D1 VDD VSS adjuster_unit
+XF2A D2 VDD VSS adjuster_unit
+XF2B D2 VDD VSS adjuster_unit
+
+* DELAY units on d1
+XL10 D1 DELAY0 VSS adjuster_unit
+XL11A D1 DELAY1 VSS adjuster_unit
+XL11B D1 DELAY1 VSS adjuster_unit
+XL12A D1 DELAY2 VSS adjuster_unit
+XL12B D1 DELAY2 VSS adjuster_unit
+XL12C D1 DELAY2 VSS adjuster_unit
+XL12D D1 DELAY2 VSS adjuster_unit
+
+* DELAY units on d2
+XL20 D2 DELAY0 VSS adjuster_unit
+XL21A D2 DELAY1 VSS adjuster_unit
+XL21B D2 DELAY1 VSS adjuster_unit
+XL22A D2 DELAY2 VSS adjuster_unit
+XL22B D2 DELAY2 VSS adjuster_unit
+XL22C D2 DELAY2 VSS adjuster_unit
+XL22D D2 DELAY2 VSS adjuster_unit
+
+* chain A, sets the CLKE rising edge
+XSA M A VBNL VBPL VDD VSS adjuster_starve
+XRA A YA VDD VSS adjuster_inv wn=2 wp=4
+
+* Chain A carries the same seven units as chain B with their switches held off, so both
+* chains see the same plate and junction parasitics at DUTY code 0.
+XA0 A VSS VSS adjuster_unit
+XA1A A VSS VSS adjuster_unit
+XA1B A VSS VSS adjuster_unit
+XA2A A VSS VSS adjuster_unit
+XA2B A VSS VSS adjuster_unit
+XA2C A VSS VSS adjuster_unit
+XA2D A VSS VSS adjuster_unit
+
+* chain B, sets the CLKE falling edge
+XSB M B VBNL VBPL VDD VSS adjuster_starve
+XRB B YB VDD VSS adjuster_inv wn=2 wp=4
+
+* DUTY units
+XB0 B DUTY0 VSS adjuster_unit
+XB1A B DUTY1 VSS adjuster_unit
+XB1B B DUTY1 VSS adjuster_unit
+XB2A B DUTY2 VSS adjuster_unit
+XB2B B DUTY2 VSS adjuster_unit
+XB2C B DUTY2 VSS adjuster_unit
+XB2D B DUTY2 VSS adjuster_unit
+
+* OR of both chains and CLKE driver
+* YB is on the PMOS next to the output because its fall ends the evaluation phase.
+XNP1 NORM YA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2 as=2.9 pd=9 ps=12 $ series pair, fast rise into the driver
+XNP2 NOR YB NORM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2 as=2.9 pd=9 ps=12
+XNN1 NOR YA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise of either chain
+XNN2 NOR YB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRV NOR CLKE VDD VSS adjuster_inv wn=8 wp=16
+
+* CLKD, CLKE inverted and about 0.5 ns late
+XSC CLKE C VBNL VBPL VDD VSS adjuster_starve mn=3 mp=3 $ about 170 uA into one unit
+XCU C VDD VSS adjuster_unit
+XRC1 C C1 VDD VSS adjuster_inv wn=1 wp=2
+XRC2 C1 CLKD VDD VSS adjuster_inv wn=4 wp=8
+
+* DCLK from inverted CLKD, so it rises half a period after the encoder launches D
+XDCK CLKD DCLK VDD VSS adjuster_inv wn=3 wp=6
+
+* wire estimates
+CWD1 D1 VSS 15f
+CWD2 D2 VSS 15f
+CWR1 R1 VSS 5f
+CWM M VSS 10f
+CWA A VSS 8f
+CWB B VSS 8f
+CWYA YA VSS 5f
+CWYB YB VSS 5f
+CWNOR NOR VSS 5f
+CWCLKE CLKE VSS 20f
+CWC C VSS 5f
+CWCLKD CLKD VSS 5f
+.ends adjuster
+
+* starved inverter, about 1 mA a side by default
+.subckt adjuster_starve IN OUT BN BP VDD VSS mn=16 mp=20
+XMP PS BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=2.3 ps=2.3 m={mp} $ about 50 uA each at mid swing
+XSP OUT IN PS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3 as=4.4 pd=13 ps=16 $ about 0.1 V at 1 mA
+XSN OUT IN NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.1 V at 1 mA
+XMN NS BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=2.3 ps=2.3 m={mn} $ about 60 uA each at mid swing
+.ends adjuster_starve
+
+* plain inverter, single finger
+.subckt adjuster_inv A Y VDD VSS wn=1 wp=2
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends adjuster_inv
+
+* switched MIM unit, bottom plate switched to VSS
+* An off switch lets the bottom plate float. Its drain clamps on the first falling edges and then
+* rides within the rails, so an off unit adds only its junction.
+.subckt adjuster_unit NODE GATE VSS
+XC NODE PLATE sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ minimum unit, about 53 fF
+XS PLATE GATE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 200 ohm, 10 ps with the unit
+CWP PLATE VSS 1f $ wire estimate
+.ends adjuster_unit

@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+import measure.th as th
+from measure.common import MeasureError
+
+PERIOD = 2.5e-9
+
+
+def clock(time):
+    # high tracks, falls at 1.2 ns and every period after
+    phase = np.mod(time - 1.2e-9, PERIOD)
+    return np.where((time >= 1.2e-9) & (phase < PERIOD / 2), 0.0, 1.8)
+
+
+def test_crossings_find_edges_in_order():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = clock(time)
+    falls = th.crossings(time, wave, 0.9, falling=True)
+    rises = th.crossings(time, wave, 0.9, falling=False)
+    assert falls[0] == pytest.approx(1.2e-9, abs=2e-12)
+    assert rises[0] == pytest.approx(2.45e-9, abs=2e-12)
+    assert np.all(np.diff(falls) == pytest.approx(PERIOD, abs=2e-12))
+
+
+def test_held_samples_pick_the_evaluation_instant():
+    falls = 1.2e-9 + PERIOD * np.arange(th.SETTLING_CYCLES + 64)
+    time = np.linspace(0, falls[-1] + 2e-9, 200001)
+    samples = th.held_samples(time, time * 1e9, falls)
+    expected = (falls[th.SETTLING_CYCLES:] + th.EVALUATION_DELAY) * 1e9
+    assert samples == pytest.approx(expected, abs=1e-3)
+
+
+def test_short_record_fails():
+    falls = 1.2e-9 + PERIOD * np.arange(30)
+    time = np.linspace(0, 80e-9, 1001)
+    with pytest.raises(MeasureError, match="falling clock edges"):
+        th.held_samples(time, time, falls)
+
+
+def settling_wave(time, falls, taus):
+    wave = np.zeros_like(time)
+    for fall, tau in zip(falls, taus):
+        after = time >= fall
+        wave[after] = 0.1 * np.exp(-(time[after] - fall) / tau)
+    return wave
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_time_is_the_worst_cycle(order):
+    count = th.SETTLING_CYCLES + 64
+    falls = 1.2e-9 + PERIOD * np.arange(count)
+    rises = falls + PERIOD / 2
+    taus = np.full(count, 50e-12)
+    taus[th.SETTLING_CYCLES + (10 if order > 0 else 50)] = 150e-12
+    time = np.arange(0, falls[-1] + PERIOD, 1e-12)
+    wave = settling_wave(time, falls, taus)
+    # 0.1 V decaying to 5 mV takes tau ln 20
+    assert th.settle_time(time, wave, falls, rises, 1.0) == pytest.approx(150e-12 * np.log(20), abs=3e-12)
+    # the input-referred scale matters: half the scale settles sooner
+    assert th.settle_time(time, wave, falls, rises, 0.5) == pytest.approx(150e-12 * np.log(10), abs=3e-12)
+
+
+def quiet_table(length=50):
+    table = {"time": np.linspace(0, 1e-9, length), "v(vddth)": np.full(length, 1.98),
+             "v(clk)": np.zeros(length), "v(vip)": np.full(length, 1.1), "v(vin)": np.full(length, 1.1)}
+    for side in th.SIDES:
+        for name in th.INNER_NODES:
+            table[f"v(xt{side}.{name})"] = np.zeros(length)
+    return table
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_oxide_peak_finds_the_gate_to_drain_stress(side):
+    table = quiet_table()
+    # boosted gate at 2.9 V while the hold node still sits at 0.8 V
+    table[f"v(xt{side}.g)"][20] = 2.9
+    table[f"v(xt{side}.h)"][:] = 0.8
+    table[f"v(xt{side}.t)"][20] = 2.9
+    for node in ("b", "p"):
+        table[f"v(xt{side}.{node})"][20] = 1.2
+    assert th.oxide_peak(table) == pytest.approx(2.1)
+
+
+def test_oxide_peak_sees_a_negative_bottom_plate():
+    table = quiet_table()
+    table["v(xtn.clkbd)"][:] = 1.98
+    table["v(xtn.b)"][7] = -0.15
+    assert th.oxide_peak(table) == pytest.approx(2.13)
+
+
+def test_missing_waveform_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("onoise_total = 2e-4\n")
+    with pytest.raises(MeasureError, match="missing"):
+        th.measure()
+
+
+def test_missing_noise_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = ["time", "v(vop)", "v(von)", "v(vip)", "v(vin)", "v(clk)", "v(r0)", "v(r16)", "v(vddth)"]
+    names += [f"v(xt{side}.{name})" for side in th.SIDES for name in th.INNER_NODES]
+    rows = "\n".join(" ".join("0" for _ in names) for _ in range(3))
+    (tmp_path / "th_tran.txt").write_text(" ".join(names) + "\n" + rows + "\n")
+    (tmp_path / "run.log").write_text("no noise here\n")
+    with pytest.raises(MeasureError, match="onoise_total"):
+        th.measure()
