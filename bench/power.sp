@@ -3,7 +3,7 @@ VSINP inp_src 0 sin(1.1 0.2 193.75meg)
 VSINN inn_src 0 sin(1.1 -0.2 193.75meg)
 .include bench/adc_harness.sp
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .save v(vdd) i(vdd) i(vrefp) i(vrefn)
 
 .control

@@ -4,7 +4,7 @@ VSINP inp_src 0 sin(1.1 0.2 193.75meg)
 VSINN inn_src 0 sin(1.1 -0.2 193.75meg)
 .include bench/adc_harness.sp
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .save v(clk) v(dclk) v(q0) v(q1) v(q2) v(q3)
 
 .control

@@ -7,7 +7,7 @@ from measure.common import MeasureError, emit, main, read_table, run_dir
 from measure.linearity import dnl_inl, linearity_ok, rms, terminal_rms, worst
 
 COUNT = 15
-WINDOW_V = 0.008
+WINDOW_V = 0.009
 LEVEL_LEAD_S = 0.1e-9
 SAMPLE_DELAY_S = 1.9e-9
 
@@ -100,7 +100,9 @@ def measure():
     emit("dc_dnl_max_lsb", abs(worst(dc_dnl)))
     emit("dc_inl_max_lsb", abs(worst(dc_inl)))
     emit("ladder_offset_mv", terminal_rms(ladder_levels) * 1e3)
-    emit("preamp_offset_mv", rms(dc_levels - ladder_levels) * 1e3)
+    # Taken against the terminal line, as the INL sees it. This keeps the inward pull of the end
+    # thresholds by the averaging network, which is the same in every sample.
+    emit("preamp_offset_mv", terminal_rms(dc_levels - ladder_levels) * 1e3)
     emit("slice_offset_mv", rms(clocked_levels - dc_levels) * 1e3)
     emit("follower_gain", follower_gain)
     emit("stage1_gain", stage1_gain)

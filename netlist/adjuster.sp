@@ -2,30 +2,22 @@
 .subckt adjuster CLK DUTY0 DUTY1 DUTY2 DELAY0 DELAY1 DELAY2 CLKE CLKD DCLK VBN VBP VDD VSS
 
 * local bias rails
-* The starving devices are short-channel copies of local diodes fed from VBN and VBP. At L = 1 a
-* 1 mA source holds several pF of channel charge, which idles at the rail and is dumped into the
-* output when the switch closes, so the edge follows the switch resistance instead of C V / I.
+* Every starving device is a copy of a 50 uA unit at L = 0.3 and low overdrive. Short L = 0.15
+* copies lost half their current at ss_cold to channel-length modulation and headroom, and L = 1
+* copies at 1 mA hold enough channel charge to swamp the edge when the switch closes.
 XMLP VBNL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=5 $ 5 x 20 uA from VBP
-XMLN VBNL VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, starving unit cell
+XMLN VBNL VBNL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=1.16 as=1.16 pd=1.16 ps=5.16 m=2 $ two starving units
 XMKN VBPL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=5 $ 5 x 20 uA from VBN
-XMKP VBPL VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode, starving unit cell
+XMKP VBPL VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16 m=2 $ two starving units
 XCBN VBNL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the edge kicks to about 10 mV
 XCBP VBPL VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * delay stage
-* The DELAY units sit on d1 and d2, which always move in opposite directions, so every CLK edge
-* sees one PMOS-charged and one NMOS-discharged copy of the same load.
-XSD1 CLK D1 VBNL VBPL VDD VSS adjuster_starve
-XR1A D1 R1A VDD VSS adjuster_inv wn=2 wp=4
-XR1B R1A R1 VDD VSS adjuster_inv wn=3 wp=6
-XSD2 R1 D2 VBNL VBPL VDD VSS adjuster_starve
-XR2 D2 M VDD VSS adjuster_inv wn=8 wp=16
-
-* fixed load, 2 units a node
-XF1A D1 VDD VSS adjuster_unit
-XF1B D1 VDD VSS adjuster_unit
-XF2A D2 VDD VSS adjuster_unit
-XF2B D2 VDD VSS adjuster_unit
+* Each starved stage drives the next one directly, so no plain gate sits between them. The DELAY
+* units sit on d1 and d2, which always move in opposite directions, so every CLK edge sees one
+* PMOS-charged and one NMOS-discharged copy of the same load.
+XSD1 CLK D1 VBNL VBPL VDD VSS adjuster_starve mn=24 mp=24 ms=5
+XSD2 D1 D2 VBNL VBPL VDD VSS adjuster_starve mn=24 mp=24 ms=5
 
 * DELAY units on d1
 XL10 D1 DELAY0 VSS adjuster_unit
@@ -46,8 +38,14 @@ XL22C D2 DELAY2 VSS adjuster_unit
 XL22D D2 DELAY2 VSS adjuster_unit
 
 * chain A, sets the CLKE rising edge
-XSA M A VBNL VBPL VDD VSS adjuster_starve
-XRA A YA VDD VSS adjuster_inv wn=2 wp=4
+* Chain A pulls down with twice the current of chain B, so A always falls well before B and the
+* NOR never waits on both inputs at once when CLKE falls.
+XSA D2 A VBNL VBPL VDD VSS adjuster_starve mn=40 mp=20 ms=4
+
+* Fixed units keep the code-0 edge on the current-limited ramp. With no fixed load the chain
+* node followed the switch turn-on and the first DUTY steps came out at a third of the rest.
+XFA1 A VDD VSS adjuster_unit
+XFA2 A VDD VSS adjuster_unit
 
 * Chain A carries the same seven units as chain B with their switches held off, so both
 * chains see the same plate and junction parasitics at DUTY code 0.
@@ -60,8 +58,8 @@ XA2C A VSS VSS adjuster_unit
 XA2D A VSS VSS adjuster_unit
 
 * chain B, sets the CLKE falling edge
-XSB M B VBNL VBPL VDD VSS adjuster_starve
-XRB B YB VDD VSS adjuster_inv wn=2 wp=4
+XSB D2 B VBNL VBPL VDD VSS adjuster_starve mn=20 mp=20 ms=4
+XFB1 B VDD VSS adjuster_unit $ one fixed unit, centres the code-0 duty
 
 * DUTY units
 XB0 B DUTY0 VSS adjuster_unit
@@ -73,15 +71,16 @@ XB2C B DUTY2 VSS adjuster_unit
 XB2D B DUTY2 VSS adjuster_unit
 
 * OR of both chains and CLKE driver
-* YB is on the PMOS next to the output because its fall ends the evaluation phase.
-XNP1 NORM YA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2 as=2.9 pd=9 ps=12 $ series pair, fast rise into the driver
-XNP2 NOR YB NORM VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2 as=2.9 pd=9 ps=12
-XNN1 NOR YA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ rise of either chain
-XNN2 NOR YB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* B is on the PMOS next to the output because its fall ends the evaluation phase. B rises with A
+* at low DUTY codes, so its pull-down is only a holder, to keep B off the CLKE rise.
+XNP1 NORM A VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=1.16 ps=13.16 $ series pair, fast rise into the driver
+XNP2 NOR B NORM VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=1.16 ps=13.16
+XNN1 NOR A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ starts the evaluation phase
+XNN2 NOR B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holder only
 XDRV NOR CLKE VDD VSS adjuster_inv wn=8 wp=16
 
 * CLKD, CLKE inverted and about 0.5 ns late
-XSC CLKE C VBNL VBPL VDD VSS adjuster_starve mn=3 mp=3 $ about 170 uA into one unit
+XSC CLKE C VBNL VBPL VDD VSS adjuster_starve mn=3 mp=3 ms=1 $ 150 uA into one unit
 XCU C VDD VSS adjuster_unit
 XRC1 C C1 VDD VSS adjuster_inv wn=1 wp=2
 XRC2 C1 CLKD VDD VSS adjuster_inv wn=4 wp=8
@@ -91,25 +90,21 @@ XDCK CLKD DCLK VDD VSS adjuster_inv wn=3 wp=6
 
 * wire estimates
 CWD1 D1 VSS 15f
-CWD2 D2 VSS 15f
-CWR1 R1 VSS 5f
-CWM M VSS 10f
+CWD2 D2 VSS 25f
 CWA A VSS 8f
 CWB B VSS 8f
-CWYA YA VSS 5f
-CWYB YB VSS 5f
 CWNOR NOR VSS 5f
 CWCLKE CLKE VSS 20f
 CWC C VSS 5f
 CWCLKD CLKD VSS 5f
 .ends adjuster
 
-* starved inverter, about 1 mA a side by default
-.subckt adjuster_starve IN OUT BN BP VDD VSS mn=16 mp=20
-XMP PS BP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=2.3 ps=2.3 m={mp} $ about 50 uA each at mid swing
-XSP OUT IN PS VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=3 as=4.4 pd=13 ps=16 $ about 0.1 V at 1 mA
-XSN OUT IN NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.1 V at 1 mA
-XMN NS BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=2.3 ps=2.3 m={mn} $ about 60 uA each at mid swing
+* starved inverter, 50 uA a starving unit, switches sized to drop about 0.1 V
+.subckt adjuster_starve IN OUT BN BP VDD VSS mn=20 mp=20 ms=4
+XMP PS BP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.3 nf=2 ad=2.32 as=2.32 pd=1.16 ps=9.16 m={mp} $ starving unit
+XSP OUT IN PS VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m={ms} $ 250 uA a switch unit
+XSN OUT IN NS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={ms} $ 250 uA a switch unit
+XMN NS BN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=2 ad=1.16 as=1.16 pd=1.16 ps=5.16 m={mn} $ starving unit
 .ends adjuster_starve
 
 * plain inverter, single finger

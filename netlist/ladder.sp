@@ -4,11 +4,11 @@
 * replica followers, 13/30 of the th follower at its current density
 XFP VDD REFP R16 R16 sky130_fd_pr__nfet_01v8_lvt w=130 l=0.35 nf=26 ad=18.9 as=18.9 pd=73 ps=73
 XFN VDD REFN R0 R0 sky130_fd_pr__nfet_01v8_lvt w=130 l=0.35 nf=26 ad=18.9 as=18.9 pd=73 ps=73
-* The kit's pw2dn card divides its series resistance by the area, and ngspice stops on a
-* too-small time step once the area passes about 20 um2. We give 10 um2 and put the rest of
-* the p-well's bottom capacitance in as perimeter (cjsw per um is about cj per um2).
-XDPWP R16 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=10 perim=254
-XDPWN R0 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=10 perim=254
+* The kit's pw2dn card needs many Newton iterations a time point once its area is more than
+* a fraction of a square micron, which made the whole converter ten times slower. We give it
+* 0.01 um2 and put the p-well's bottom capacitance in as perimeter (cjsw per um equals cj per um2).
+XDPWP R16 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=264
+XDPWN R0 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=264
 XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=620 perim=140
 
 * The ladder carries about 0.2 mA from R16 to R0, so the top sink takes that much less

@@ -15,7 +15,7 @@ XMDN2 CLKBD CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMSW VI G H B sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=12.3
 XMD H CLKB H VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
 * well diode, bottom area as perimeter like the follower's
-XDPW B VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=10 perim=83
+XDPW B VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=93
 XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=120 perim=44
 
 * boost capacitor, about 7 times the gate node
@@ -54,10 +54,10 @@ CWC CLKB VSS 3f
 .subckt th_follower VH VO VBN VDD VSS
 * lvt follower in deep n-well, body on its source, 5 um fingers
 XMF VDD VH VO VO sky130_fd_pr__nfet_01v8_lvt w=300 l=0.35 nf=60 ad=43.5 as=43.5 pd=167 ps=167
-* The kit's pw2dn card divides its series resistance by the area, and ngspice stops on a
-* too-small time step once the area passes about 20 um2. We give 10 um2 and put the rest of
-* the p-well's bottom capacitance in as perimeter (cjsw per um is about cj per um2).
-XDPW VO VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=10 perim=540
+* The kit's pw2dn card needs many Newton iterations a time point once its area is more than
+* a fraction of a square micron, which made the whole converter ten times slower. We give it
+* 0.01 um2 and put the p-well's bottom capacitance in as perimeter (cjsw per um equals cj per um2).
+XDPW VO VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=550
 XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=110
 
 * sink, 75 bias units for 1.5 mA

@@ -1,0 +1,82 @@
+Design failures
+===============
+
+Each failure met while building the first cut is kept here with its cause and its fix. Open
+failures are also listed in signoff/pending where they leave a row unmet.
+
+Well diodes slowed every transient
+----------------------------------
+
+The kit's pw2dn card took 8 to 20 Newton iterations a time point once its area was more than a
+fraction of a square micron, and with an area above about 20 um2 the transient stopped on a
+too-small time step. The whole converter ran ten times slower than its blocks suggested (5 ns of
+the power deck took 9 CPU minutes). We give every pw2dn instance 0.01 um2 and carry the p-well's
+bottom capacitance as perimeter, since the card's cjsw per um equals its cj per um2. A single diode
+then needs two iterations a point, and the power deck runs 47.5 ns in 5 minutes.
+
+Bottom plate pulled below ground (open)
+---------------------------------------
+
+At the start of track the gate charge of the sampling switch pulls the boost capacitor's bottom
+plate about 0.2 V below ground, so the bottom-plate reset device and the P pull-down see
+VDD + 0.2 V (2.18 V at 1.98 V supply). Delaying the reset by two gate delays brought the peak from
+2.22 to 2.18 V. A four times wider reset device held the node within 44 mV but did not converge at
+tt, so it was reverted. ``oxide_peak`` stays unmet.
+
+Boost node overshoot
+--------------------
+
+Node P rose above VDD through gate coupling at the rising clock edge. Doubling its pull-up and
+pull-down widths removed the overshoot.
+
+Noise analysis gave no result
+-----------------------------
+
+``.noise`` printed nothing until the input source had an AC value and ``save all`` was set before
+the analysis.
+
+Channel charge of long starving mirrors
+---------------------------------------
+
+The adjuster's first starving devices were L = 1 mirrors scaled by width for about 1 mA. Each
+held several pF of channel charge, which dumped into the output when its switch closed, so edges
+followed the switch resistance and DUTY codes 0 to 2 did nothing. The starving devices are now
+short 50 uA units copied from local diodes, which are fed from L = 1 mirrors on VBN and VBP.
+
+Starving current lost to headroom at ss_cold
+--------------------------------------------
+
+The first short-channel copies (L = 0.15 at 50 uA/um) with narrow switches left no headroom at
+1.62 V, and the PMOS side ran in triode at mid-swing, so the current fell by about 45%. A DUTY unit
+was 33 ps at ff_hot and 85 ps at ss_cold, and the evaluation edge moved from 0.76 to 1.45 ns,
+past the end of the hold. L = 0.3 units at 6 to 12 uA/um with switches four times wider (about
+0.1 V each at 1 mA) fixed it: the edge now moves from 0.84 to 1.22 ns.
+
+Plain gates in the clock path
+-----------------------------
+
+Restoring inverters driven by slow ramps carried 520 to 580 ps of the CLK-to-CLKE path at tt and
+820 ps at ss_cold, against the 200 ps that plain gates may carry. The starved stages now drive
+each other directly, and only the NOR and the CLKE driver are plain gates (130 to 146 ps at tt).
+
+First DUTY step too small
+-------------------------
+
+With no fixed load, the chain node followed the switch turn-on rather than the current-limited
+ramp, so the first DUTY step was a tenth of the others. Chain A now carries two fixed units and
+chain B one.
+
+CLKE rise pulled early at low DUTY codes
+----------------------------------------
+
+Chain B moved together with chain A, and its NOR pull-down helped pull CLKE's complement down, so
+the first steps were compressed to 0.19%. B's NOR pull-down is now a narrow holder, and chain A
+gets twice the current on its untimed edge.
+
+DUTY unit tracks poorly over corners (open)
+-------------------------------------------
+
+The DUTY unit is about 26 ps at ff_hot, 46 ps at tt and 62 ps at ss_cold. The NOR detects B's fall
+with its PMOS at VDD - Vtp, which is about 1.3 V at ff_hot and 0.5 V at ss_cold, and the L = 0.3
+copies still gain current at 1.98 V. Code 7 reaches 57.56% at ff_hot, so ``duty_highest`` misses
+there by 0.44%. Restoring B with an inverter near VDD/2 on the CLKE fall path only is the next step.

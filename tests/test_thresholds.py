@@ -1,0 +1,126 @@
+import numpy as np
+import pytest
+
+from measure.common import MeasureError, read_figures
+from measure import thresholds
+
+IDEAL = (np.arange(1, 16) - 8) * 0.05
+PERIOD = 2.5e-9
+FIRST_EDGE = 1.0e-9
+STEPS = (-0.006, -0.004, -0.002, 0.0, 0.002, 0.004, 0.006)
+
+
+def write_dc(folder, levels):
+    sweep = np.arange(-0.44, 0.4401, 0.002)
+    columns = {"v-sweep": sweep, "vf": 0.98 * sweep, "a8": 1.5 * 0.98 * (sweep - levels[7])}
+    for k in range(17):
+        columns[f"v(r{k})"] = np.full_like(sweep, 0.45 + (k - 8) * 0.025 * 0.98)
+    for k in range(1, 16):
+        columns[f"d{k}"] = np.tanh(5 * (sweep - levels[k - 1]))
+    write(folder / "thresholds_dc.txt", columns)
+
+
+def write_clocked(folder, centres, trips, invert=False):
+    staircase = [centre + step for centre in centres for step in STEPS]
+    time = np.arange(0, FIRST_EDGE + PERIOD * (len(staircase) + 1) + 0.5e-9, 0.02e-9)
+    index = np.clip(np.floor((time - FIRST_EDGE - 0.3e-9) / PERIOD).astype(int), 0, len(staircase) - 1)
+    source = np.array(staircase)[index]
+    phase = (time - FIRST_EDGE) % PERIOD
+    clock = np.where((time >= FIRST_EDGE) & (phase < 1.4e-9), 1.62, 0.0)
+    columns = {"time": time, "v(dm)": source, "v(clke)": clock}
+    # each output shows the decision on the level held before the latest edge, 0.5 ns after it
+    edges = np.floor((time - FIRST_EDGE - 0.5e-9) / PERIOD).astype(int)
+    decided = np.array(staircase)[np.clip(edges - 1, 0, len(staircase) - 1)]
+    for k in range(1, 16):
+        bit = (decided > trips[k - 1]) != invert
+        columns[f"v(q{k})"] = np.where(edges >= 1, 1.62 * bit, 0.0)
+    write(folder / "thresholds_clocked.txt", columns)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    thresholds.measure()
+    log = tmp_path / "post.txt"
+    log.write_text(capsys.readouterr().out)
+    return read_figures(log)
+
+
+def test_one_high_threshold(tmp_path, monkeypatch, capsys):
+    levels = IDEAL.copy()
+    levels[5] += 0.02
+    write_dc(tmp_path, levels)
+    write_clocked(tmp_path, levels, levels + 0.001)
+    figures = run(tmp_path, monkeypatch, capsys)
+    assert figures["linearity_ok"] == 1
+    assert figures["dnl_max_lsb"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["inl_max_lsb"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["slice_offset_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["preamp_offset_mv"] == pytest.approx(20 / np.sqrt(15), abs=0.01)
+    assert figures["ladder_offset_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["stage1_gain"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["stage2_gain"] == pytest.approx(5 / (1.5 * 0.98), rel=0.01)
+
+
+def test_slice_offsets_of_both_signs(tmp_path, monkeypatch, capsys):
+    offsets = np.resize([0.003, -0.001, 0.001, -0.003], 15)
+    write_dc(tmp_path, IDEAL)
+    write_clocked(tmp_path, IDEAL, IDEAL + offsets)
+    figures = run(tmp_path, monkeypatch, capsys)
+    assert figures["slice_offset_mv"] == pytest.approx(1e3 * np.sqrt(np.mean(offsets ** 2)), abs=1e-3)
+    assert figures["dnl_max_lsb"] == pytest.approx(0.12, abs=1e-3)
+
+
+def test_large_error_fails_the_sample(tmp_path, monkeypatch, capsys):
+    levels = IDEAL.copy()
+    levels[9] -= 0.03
+    write_dc(tmp_path, levels)
+    write_clocked(tmp_path, levels, levels + 0.001)
+    figures = run(tmp_path, monkeypatch, capsys)
+    assert figures["linearity_ok"] == 0
+    assert figures["dnl_max_lsb"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_inverted_slice_fails(tmp_path, monkeypatch, capsys):
+    write_dc(tmp_path, IDEAL)
+    write_clocked(tmp_path, IDEAL, IDEAL + 0.001, invert=True)
+    with pytest.raises(MeasureError, match="not monotonic"):
+        run(tmp_path, monkeypatch, capsys)
+
+
+def test_offset_beyond_staircase_fails(tmp_path, monkeypatch, capsys):
+    write_dc(tmp_path, IDEAL)
+    write_clocked(tmp_path, IDEAL, IDEAL + 0.009)
+    with pytest.raises(MeasureError, match="did not bracket"):
+        run(tmp_path, monkeypatch, capsys)
+
+
+def test_missing_clocked_record_fails(tmp_path, monkeypatch, capsys):
+    write_dc(tmp_path, IDEAL)
+    with pytest.raises(MeasureError, match="missing"):
+        run(tmp_path, monkeypatch, capsys)
+
+
+def test_garbled_sweep_fails(tmp_path, monkeypatch, capsys):
+    write_dc(tmp_path, IDEAL)
+    write_clocked(tmp_path, IDEAL, IDEAL + 0.001)
+    path = tmp_path / "thresholds_dc.txt"
+    path.write_text(path.read_text().replace("e-01", "e-0x", 1))
+    with pytest.raises(MeasureError, match="not a number"):
+        run(tmp_path, monkeypatch, capsys)
+
+
+def test_output_that_never_crosses_fails(tmp_path, monkeypatch, capsys):
+    levels = IDEAL.copy()
+    levels[0] = -0.6
+    write_dc(tmp_path, levels)
+    write_clocked(tmp_path, IDEAL, IDEAL + 0.001)
+    with pytest.raises(MeasureError, match="zero crossing"):
+        run(tmp_path, monkeypatch, capsys)
