@@ -109,7 +109,7 @@ cq15 q15 0 2f
 * start every set-reset latch in a definite state, so the operating point is not metastable
 .nodeset v(q1)={vdd} v(qb1)=0 v(q2)={vdd} v(qb2)=0 v(q3)={vdd} v(qb3)=0 v(q4)={vdd} v(qb4)=0 v(q5)={vdd} v(qb5)=0 v(q6)={vdd} v(qb6)=0 v(q7)={vdd} v(qb7)=0 v(q8)={vdd} v(qb8)=0 v(q9)={vdd} v(qb9)=0 v(q10)={vdd} v(qb10)=0 v(q11)={vdd} v(qb11)=0 v(q12)={vdd} v(qb12)=0 v(q13)={vdd} v(qb13)=0 v(q14)={vdd} v(qb14)=0 v(q15)={vdd} v(qb15)=0
 
-.options method=gear reltol=1e-3 itl2=200 rshunt=1e11
+.options method=gear reltol=1e-3 itl2=200 rshunt=1e11 klu
 .save v(dm) v(vfp) v(vfn) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(r16)
 .save v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4) v(op5) v(on5) v(op6) v(on6) v(op7) v(on7) v(op8) v(on8) v(op9) v(on9) v(op10) v(on10) v(op11) v(on11) v(op12) v(on12) v(op13) v(on13) v(op14) v(on14) v(op15) v(on15)
 .save v(xpa.ap_9) v(xpa.an_9) v(xpa.sa_9) v(xpa.s2_8) v(clke) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vsup) i(vpa) i(vsl)

@@ -20,8 +20,11 @@ Bottom plate pulled below ground (open)
 At the start of track the gate charge of the sampling switch pulls the boost capacitor's bottom
 plate about 0.2 V below ground, so the bottom-plate reset device and the P pull-down see
 VDD + 0.2 V (2.18 V at 1.98 V supply). Delaying the reset by two gate delays brought the peak from
-2.22 to 2.18 V. A four times wider reset device held the node within 44 mV but did not converge at
-tt, so it was reverted. ``oxide_peak`` stays unmet.
+2.22 to 2.18 V. A four times wider reset device first failed to converge, which was the well-diode
+fault above. Once that was mended the wider device brought the peak to 2.10 V at tt and 1.98 V
+supply. The rest comes from the boost capacitor charged across an undershooting bottom plate and from
+clock inverter outputs that overshoot the rails by 50 to 90 mV through their gate-drain
+capacitance, so ``oxide_peak`` stays unmet.
 
 Boost node overshoot
 --------------------

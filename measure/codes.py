@@ -4,6 +4,7 @@ import os
 import numpy as np
 
 from measure.common import MeasureError, read_table
+from measure.edges import crossings
 
 # A conversion sampled on a CLK falling edge is captured on the third DCLK rising edge after it
 # (input register, output register, then DCLK half a CLKD period later).
@@ -19,18 +20,6 @@ def supply():
     return float(value)
 
 
-def crossings(time, signal, level, rising):
-    """Times where signal crosses level in one direction, linearly interpolated."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def gray_to_binary(gray):
     value, shifted = gray, gray >> 1
     while shifted:
@@ -43,8 +32,8 @@ def captured_codes(table, vdd, conversions):
     """Sampling instants (CLK falling) and binary codes of the first `conversions` conversions."""
     time = table["time"]
     level = vdd / 2
-    samples = crossings(time, table["v(clk)"], level, rising=False)
-    edges = crossings(time, table["v(dclk)"], level, rising=True)
+    samples = crossings(time, table["v(clk)"], level, "fall")
+    edges = crossings(time, table["v(dclk)"], level, "rise")
     if len(samples) < conversions:
         raise MeasureError(f"{len(samples)} CLK falling edges for {conversions} conversions")
     codes = []

@@ -2,6 +2,7 @@
 import numpy as np
 
 from measure.common import MeasureError, emit, main, read_figures, read_table, run_dir
+from measure.edges import crossings
 from measure.spectrum import RECORD_LENGTH, signal_and_noise
 
 SIGNAL_BIN = 31
@@ -34,16 +35,6 @@ BOOTSTRAP_DEVICES = {
 }
 INNER_NODES = ("g", "t", "b", "p", "x", "h", "clkb", "clki", "clkbd")
 SIDES = {"p": "vip", "n": "vin"}
-
-
-def crossings(time, wave, level, falling):
-    above = wave > level
-    if falling:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    else:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def held_samples(time, difference, falls):
@@ -105,8 +96,8 @@ def measure():
 
     time = table["time"]
     supply = float(np.median(table["v(vddth)"]))
-    falls = crossings(time, table["v(clk)"], supply / 2, falling=True)
-    rises = crossings(time, table["v(clk)"], supply / 2, falling=False)
+    falls = crossings(time, table["v(clk)"], supply / 2, "fall")
+    rises = crossings(time, table["v(clk)"], supply / 2, "rise")
     difference = table["v(vop)"] - table["v(von)"]
 
     span = float(np.mean(table["v(r16)"] - table["v(r0)"]))

@@ -22,8 +22,9 @@ XDNW VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=120 perim=44
 XCB T B sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * precharge in hold
 * XMB lets B go two gate delays after track starts. The gate then rises against a grounded
-* bottom plate, and B can't be pulled below ground while XMI is still off.
-XMB B CLKBD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bottom plate, and B can't be pulled below ground while XMI is still off. XMB is wide so the
+* gate charge pulls B only about 0.1 V under ground.
+XMB B CLKBD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT VDD G T T sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boost in track

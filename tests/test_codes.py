@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.codes import LATENCY_EDGES, captured_codes, crossings, gray_to_binary, read_capture
+from measure.codes import LATENCY_EDGES, captured_codes, gray_to_binary, read_capture
 from measure.common import MeasureError
 
 VDD = 1.8
@@ -41,13 +41,6 @@ def test_gray_round_trip():
     assert [gray_to_binary(gray(k)) for k in range(16)] == list(range(16))
     assert gray_to_binary(0b1000) == 15
     assert gray_to_binary(0b0011) == 2
-
-
-def test_crossings_pick_direction():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    signal = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
-    assert crossings(time, signal, 0.25, rising=True) == pytest.approx([0.25])
-    assert crossings(time, signal, 0.25, rising=False) == pytest.approx([2.75])
 
 
 def test_codes_come_back_in_order():

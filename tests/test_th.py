@@ -13,16 +13,6 @@ def clock(time):
     return np.where((time >= 1.2e-9) & (phase < PERIOD / 2), 0.0, 1.8)
 
 
-def test_crossings_find_edges_in_order():
-    time = np.linspace(0, 10e-9, 10001)
-    wave = clock(time)
-    falls = th.crossings(time, wave, 0.9, falling=True)
-    rises = th.crossings(time, wave, 0.9, falling=False)
-    assert falls[0] == pytest.approx(1.2e-9, abs=2e-12)
-    assert rises[0] == pytest.approx(2.45e-9, abs=2e-12)
-    assert np.all(np.diff(falls) == pytest.approx(PERIOD, abs=2e-12))
-
-
 def test_held_samples_pick_the_evaluation_instant():
     falls = 1.2e-9 + PERIOD * np.arange(th.SETTLING_CYCLES + 64)
     time = np.linspace(0, falls[-1] + 2e-9, 200001)
