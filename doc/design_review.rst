@@ -67,9 +67,11 @@ was simulated.
    * - DR8
      - cuts CI margin
      - The CPU tally left out the core and the planted faults.
-     - Tally recounted, see below.
-     - The ``power`` deck (47.5 ns) took 5.2 CPU minutes at tt and the ``sine`` deck is timed
-       below.
+     - The whole-circuit decks run with KLU. The encoder stays on transistors in every deck for
+       now, though the ramp is over the 10 minutes at which it may move to ``d_cosim``.
+     - One thread at tt: ``sine`` (176 ns) 10.0 CPU minutes, ``ramp`` (217.5 ns) 12.9,
+       ``power`` (47.5 ns) 5.2 before KLU, ``thresholds`` about 3 a sample. The whole
+       ``signoff run signoff/jarf.toml`` took 183 CPU minutes and 24 minutes on 8 cores.
    * - DR9
      - cosmetic
      - 56% of 2.5 ns is 150 ps beyond half a period, not 140 ps.
@@ -79,15 +81,21 @@ was simulated.
      - blocks a row
      - Stage 1 at 300 uA with 2.7 kOhm loads has a gain near 1.6, not 4, so the slice and
        stage-2 offsets are divided by less and the yield row is at risk.
-     - See the thresholds results below.
-     - ``thresholds`` prints ``stage1_gain``, ``stage2_gain`` and ``stage1_tau_ps``.
+     - The case held. Simulated gm/ID of the 20/0.35 um input device falls from 11.5 /V at
+       32 uA to 7.8 /V at 100 uA, so gain 4 at 100 ps would need about 2 mA a preamp. Stage 1 now
+       runs 400 uA in two tails with NMOS bleeds under 3.65 kOhm loads (gain 1.6, time constant
+       250 ps), and stage 2 300 uA (gain 3.6). The input-referred threshold sigma is 4.6 mV
+       against 5 mV, and 30 of 30 samples pass. The 250 ps time constant is open.
+     - ``thresholds`` prints ``stage1_gain``, ``stage2_gain``, ``stage1_tau_ps`` and each
+       block's offset share in every sample.
    * - SR2
      - blocks a row
      - With DCLK in phase with CLKD, D changes one clock-to-output delay after DCLK rises, so a
        receiver that captures on DCLK races the data.
      - DCLK is CLKD inverted, so it rises about 1.1 ns after D is launched.
      - The whole-circuit benches capture D in four sky130_fd_sc_hd__dfxtp_1 flip-flops clocked
-       by DCLK and read the codes from them.
+       by DCLK and read the codes from them. Setup and hold of D against DCLK wait for the
+       encoder's timing constraints (pending).
    * - SR3
      - blocks a row
      - A model with ideal thresholds can pass its worst-corner SNDR row while bowed thresholds

@@ -83,3 +83,39 @@ The DUTY unit is about 26 ps at ff_hot, 46 ps at tt and 62 ps at ss_cold. The NO
 with its PMOS at VDD - Vtp, which is about 1.3 V at ff_hot and 0.5 V at ss_cold, and the L = 0.3
 copies still gain current at 1.98 V. Code 7 reaches 57.56% at ff_hot, so ``duty_highest`` misses
 there by 0.44%. Restoring B with an inverter near VDD/2 on the CLKE fall path only is the next step.
+
+Stage-1 gain from resistor loads
+--------------------------------
+
+With resistor loads alone, stage 1 gave a gain of 1.2, because its gain is gm/ID times the load
+voltage over two, and gm/ID of the 20/0.35 um input device is only 8 to 11 /V at these currents.
+NMOS bleed sinks take part of the current so the loads can be larger, which brought the gain to 1.6
+but slowed stage 1 to about 250 ps.
+
+Slow and wrong slice at ss_cold
+-------------------------------
+
+The first slice, 8 um a side with a standard NMOS latch pair, took 1.04 ns at ss_cold and decided
+wrongly in one mismatch sample. It now has 10 um a side, low-threshold NMOS latch devices and a wider
+tail, and resolves in 0.78 ns.
+
+Slow DC sweep in the thresholds bench
+-------------------------------------
+
+The DC sweep took 5 minutes a sample with the slices in it, because their reset-phase nodes float.
+The slices now run from their own bench supply, held at 0 V during the sweep and restored by
+``reset`` before the transient.
+
+Shared stage-1 tail
+-------------------
+
+One tail for both pairs of a stage-1 preamp let the pair at the lower gate level take most of the
+current. Each pair now has its own tail.
+
+End thresholds pulled inwards (open)
+------------------------------------
+
+Thresholds 1 to 3 sit 18.5, 9.1 and 6.1 mV inside their ideal places, and 14 and 15 sit 9.9 and
+18.8 mV inside, because the outer dummies take the end taps and sit at 400 mV instead of 450 mV from
+the middle. This costs about 0.2 LSB of DNL on the end steps. A termination resistor or weaker
+outer averaging is the next step.
