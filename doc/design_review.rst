@@ -71,7 +71,7 @@ was simulated.
        now, though the ramp is over the 10 minutes at which it may move to ``d_cosim``.
      - One thread at tt: ``sine`` (176 ns) 10.0 CPU minutes, ``ramp`` (217.5 ns) 12.9,
        ``power`` (47.5 ns) 5.2 before KLU, ``thresholds`` about 3 a sample. The whole
-       ``signoff run signoff/jarf.toml`` took 183 CPU minutes and 24 minutes on 8 cores.
+       ``signoff run signoff/jarf.toml`` took 175 CPU minutes and 24 minutes on 8 cores.
    * - DR9
      - cosmetic
      - 56% of 2.5 ns is 150 ps beyond half a period, not 140 ps.

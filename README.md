@@ -40,7 +40,7 @@ or extracted yet, and the real-number model does not exist yet.
 | Smallest duty step | at least 0 | 1.33% | 0.67% | 0.85% | met |
 | Evaluation margin to front-end settling and hold end (own row) | at least 0 ns | 0.298 ns | 0.029 ns | 0.236 ns | met |
 | Largest gate voltage on a bootstrap device at 1.98 V (own row) | at most 1.98 V | 2.097 V | 2.207 V | 2.077 V | missed |
-| Stage-1 time constant, mean of 30 samples at 1.62 V (own row) | at most 100 ps at tt | 246 ps (from the thresholds runs of the same sign-off run) | not run | not run | missed |
+| Stage-1 time constant, mean of 30 samples at 1.62 V (own row) | at most 100 ps at tt | 246 ps | not run | not run | missed |
 | SNDR from the model at the worst corner | at least 22 dB | | | | model not built |
 | Model against transistors at tt | within 1.5 dB | | | | model not built |
 | Encoder bench, reset test, setup and hold slack, routing | | | | | not built |
