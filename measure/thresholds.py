@@ -4,6 +4,7 @@ import os
 import numpy as np
 
 from measure.common import MeasureError, emit, main, read_table, run_dir
+from measure.edges import crossings
 from measure.linearity import dnl_inl, linearity_ok, rms, terminal_rms, worst
 
 COUNT = 15
@@ -31,12 +32,6 @@ def slope_at(x, y, at):
     return float((y[i] - y[i - 1]) / (x[i] - x[i - 1]))
 
 
-def rising_edges(time, clock, level):
-    above = clock > level
-    starts = np.nonzero(~above[:-1] & above[1:])[0]
-    return [float(time[i] + (level - clock[i]) * (time[i + 1] - time[i]) / (clock[i + 1] - clock[i])) for i in starts]
-
-
 def decisions(time, source, clock, outputs, half):
     """Input level and output bits of every evaluation that the record holds in full.
 
@@ -44,7 +39,7 @@ def decisions(time, source, clock, outputs, half):
     following reset phase, where the encoder samples it.
     """
     levels, bits = [], []
-    for edge in rising_edges(time, clock, half):
+    for edge in crossings(time, clock, half, "rise"):
         if edge - LEVEL_LEAD_S < time[0] or edge + SAMPLE_DELAY_S > time[-1]:
             continue
         levels.append(np.interp(edge - LEVEL_LEAD_S, time, source))
