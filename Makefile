@@ -46,9 +46,9 @@ conversion: encoder layout
 crossings: encoder layout
 	$(PYTHON) -m measure.crossings
 
-# outside CI: the thresholds bench with 300 mismatch samples at tt and 1.62 V
-yield300: encoder layout
-	signoff sim signoff/jarf.toml thresholds --corner tt --samples 300 -j $(JOBS) --out build/yield300
+# outside CI: the thresholds bench with 300 mismatch samples at tt and 1.62 V, on the schematic
+yield300: encoder
+	signoff sim signoff/jarf.toml thresholds --corner tt --samples 300 --schematic -j $(JOBS) --out build/yield300
 
 signoff: encoder layout
 	signoff run signoff/jarf.toml
