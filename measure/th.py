@@ -4,7 +4,7 @@ import numpy as np
 from measure.common import MeasureError, emit, main, read_figures, read_table, run_dir
 from measure.edges import crossings
 from measure.spectrum import RECORD_LENGTH, signal_and_noise
-from measure.window import first_after, front_window
+from measure.window import front_window, instants_after
 
 SIGNAL_BIN = 31
 SETTLING_CYCLES = 4
@@ -34,9 +34,13 @@ def record_falls(falls):
     return falls[SETTLING_CYCLES:SETTLING_CYCLES + RECORD_LENGTH]
 
 
-def held_samples(time, difference, falls, evaluations):
-    """The output difference at the evaluation edge after each falling edge of the record."""
-    instants = np.array([first_after(evaluations, fall) for fall in record_falls(falls)])
+def evaluation_instants(falls, evaluations):
+    """The first evaluation edge after each falling edge of the record."""
+    return instants_after(evaluations, record_falls(falls))
+
+
+def held_samples(time, difference, instants):
+    """The output difference at each evaluation instant."""
     if instants[-1] > time[-1]:
         raise MeasureError("the run ends before the last evaluation instant")
     return np.interp(instants, time, difference)
@@ -102,16 +106,17 @@ def measure():
     scale = REFERENCE_SPAN / span
 
     evaluations = crossings(time, table["v(clke)"], supply / 2, "rise")
-    samples = held_samples(time, difference, falls, evaluations)
+    held = record_falls(falls)
+    instants = evaluation_instants(falls, evaluations)
+    samples = held_samples(time, difference, instants)
 
     # preamp k compares the follower difference with tap k less tap 16 - k
     taps = [float(np.mean(table[f"v(r{tap})"])) for tap in range(17)]
     thresholds = [taps[k] - taps[16 - k] for k in PREAMPS]
     stage2 = [table[f"v(op{k})"] - table[f"v(on{k})"] for k in PREAMPS]
-    held = record_falls(falls)
     error, settle, margin = front_window(time, difference, thresholds, stage2, span / 8,
-                                         held, evaluations, rises)
-    delay = np.mean([first_after(evaluations, fall) - fall for fall in held])
+                                         held, instants, rises)
+    delay = np.mean(instants - held)
     signal, distortion = signal_and_noise(samples, SIGNAL_BIN)
     noise = figures["onoise_total"]
 

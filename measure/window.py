@@ -15,6 +15,10 @@ def first_after(edges, start):
     return later[0]
 
 
+def instants_after(edges, starts):
+    return np.array([first_after(edges, start) for start in starts])
+
+
 def stage_gain(held, thresholds, outputs_at_end, lsb):
     """Slope of the stage-2 output against the held input, pooled over preamps within half an LSB."""
     offsets, outputs = [], []
@@ -34,11 +38,12 @@ def stage_gain(held, thresholds, outputs_at_end, lsb):
     return float(slope)
 
 
-def front_window(time, follower, thresholds, stage2, lsb, falls, evaluations, hold_ends):
+def front_window(time, follower, thresholds, stage2, lsb, falls, evaluation, hold_ends):
     """Worst error at the edge (LSB), worst settling (s) and the smallest margin (s), over the record.
 
     follower is the held input as the preamps see it, thresholds are the preamps' tap differences,
-    and stage2 holds one differential stage-2 output per preamp. A preamp takes part in a sample
+    stage2 holds one differential stage-2 output per preamp, and evaluation holds the evaluation
+    instant of each held sample. A preamp takes part in a sample
     when its threshold lies within one LSB of the input held at the end of that hold.
     """
     time = np.asarray(time, dtype=float)
@@ -48,8 +53,10 @@ def front_window(time, follower, thresholds, stage2, lsb, falls, evaluations, ho
     if len(falls) == 0:
         raise MeasureError("no held samples")
 
-    evaluation = np.array([first_after(evaluations, fall) for fall in falls])
-    end = np.array([first_after(hold_ends, fall) for fall in falls])
+    evaluation = np.asarray(evaluation, dtype=float)
+    if len(evaluation) != len(falls):
+        raise MeasureError(f"{len(evaluation)} evaluation instants for {len(falls)} held samples")
+    end = instants_after(hold_ends, falls)
     if np.any(evaluation >= end):
         late = int(np.argmax(evaluation >= end))
         raise MeasureError(f"the evaluation edge of the sample held at {falls[late] * 1e9:.3f} ns "

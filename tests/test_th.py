@@ -17,7 +17,7 @@ def test_held_samples_pick_the_evaluation_instant():
     falls = 1.2e-9 + PERIOD * np.arange(th.SETTLING_CYCLES + 64)
     time = np.linspace(0, falls[-1] + 2e-9, 200001)
     evaluations = falls + 0.95e-9
-    samples = th.held_samples(time, time * 1e9, falls, evaluations)
+    samples = th.held_samples(time, time * 1e9, th.evaluation_instants(falls, evaluations))
     expected = (falls[th.SETTLING_CYCLES:] + 0.95e-9) * 1e9
     assert samples == pytest.approx(expected, abs=1e-3)
 
@@ -26,7 +26,7 @@ def test_short_record_fails():
     falls = 1.2e-9 + PERIOD * np.arange(30)
     time = np.linspace(0, 80e-9, 1001)
     with pytest.raises(MeasureError, match="falling clock edges"):
-        th.held_samples(time, time, falls, falls + 1e-9)
+        th.evaluation_instants(falls, falls + 1e-9)
 
 
 def settling_wave(time, falls, taus):

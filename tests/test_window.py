@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.window import front_window
+from measure.window import front_window, instants_after
 
 PERIOD = 2.5e-9
 LSB = 0.05
@@ -87,8 +87,10 @@ def test_missing_outputs_and_samples_fail():
     time, follower, stage2, falls, evaluations, ends = record(taus)
     with pytest.raises(MeasureError, match="stage-2 outputs"):
         front_window(time, follower, THRESHOLDS, stage2[:2], LSB, falls, evaluations, ends)
-    with pytest.raises(MeasureError, match="no edge"):
+    with pytest.raises(MeasureError, match="evaluation instants"):
         front_window(time, follower, THRESHOLDS, stage2, LSB, falls, evaluations[:3], ends)
+    with pytest.raises(MeasureError, match="no edge"):
+        instants_after(evaluations[:3], falls)
     stuck = np.full_like(follower, 0.001)
     with pytest.raises(MeasureError, match="not reaching the hold nodes"):
         front_window(time, stuck, THRESHOLDS, stage2, LSB, falls, evaluations, ends)
