@@ -393,13 +393,29 @@ DELAY 4 is kept, because the ramp, whose swing after the hold comes through the 
 holds its codes with it. The swing case needs a slice whose integrating nodes are drawn with
 less wiring, or a larger first-stage tail, and stays pending.
 
-Mismatch samples lost on the drawn slices (open)
-------------------------------------------------
+Mismatch samples lost to the slice's own offset
+-----------------------------------------------
 
-With the slices simulated as their extracted layout, every one of the 30 mismatch samples of the
-thresholds bench at tt and 1.62 V stopped at threshold 1, whose clocked staircase (12.5 mV either
-side of the DC threshold) never saw the slice change its decision. The nominal run of the same
-deck on the same extracted slices finds all 15 thresholds within 0.036 LSB of their places, and
-the schematic slices passed all 30 samples, so the drawn slice moves its threshold by more than
-12.5 mV only once mismatch is drawn. The cause is not found yet, and ``linearity_yield`` is pending.
+After the slice became a double-tail comparator, every mismatch sample of the thresholds bench at
+tt and 1.62 V stopped at threshold 1, whose clocked staircase (12.5 mV either side of the DC
+threshold) never saw the slice change its decision. This was first taken for a layout effect,
+because the samples were run on the extracted slices, but a two-sample run on the schematic slices
+failed the same way. The 30 passing samples in the notes came from the earlier single-latch slice.
+
+Sixteen mismatch instances of the slice alone, driven through 2.5 kOhm at 0.4 V common mode by a
+slow ramp, gave an offset of 141 mV sigma at the slice's own input, drawn or not. Shifting one gate
+at a time by 5 mV in the nominal slice showed where it came from. The threshold moved 33 mV for the
+lvt latch pair (1/0.15) and 10.5 mV for the holders, so the integrating stage gave a gain below 1
+at the moment of decision. The strong latch tail started regenerating while FN and FP had barely
+moved, and the small lvt latch devices match poorly.
+
+The latch pair is now standard-Vt nfet_01v8 at 4/0.5, the holders 6 um, the latch tail 1 um and the
+first tail 2 um, which lowers the pair's overdrive and lets the holders hand the F difference to
+the latch before the tail takes over. The same sixteen instances now give 7.3 mV sigma, and the
+latch pair's 5 mV shift moves the threshold 11 mV. Two tries on the way did not work. A latch tail
+switched by FN and FP in place of CLKE inverted the decision, and a latch pair at 8/0.25 gave no
+single clean threshold in most instances. The slice now resolves in 0.73 ns at ss_cold on the
+schematic (resolve bench), against 0.38 ns before, and the swing case still holds there.
+A four-sample thresholds run on the schematic at tt and 1.62 V passed every sample, with the
+slices adding 1.3 to 2.7 mV rms at the input.
 

@@ -22,12 +22,12 @@ XRF2 FP CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.7
 * latch, outputs held high until their F node rises
 * A lower IP charges FN faster, which lets go of LP first, so LN stays high when IP < IN and
 * LP stays high when IP > IN.
-XMR1 LP FN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ carries F's difference into the latch; offset x0.6 at the input
-XMR2 LN FP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ carries F's difference into the latch; offset x0.6 at the input
+XMR1 LP FN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ carries F's difference into the latch; offset x0.4 at the input
+XMR2 LN FP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ carries F's difference into the latch; offset x0.4 at the input
 XCP1 LP LN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ restores the winner to VDD
 XCP2 LN LP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ restores the winner to VDD
-XCN1 LP LN S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ offset x2.2 at the input: 2 um2, standard Vt (lvt matches worse)
-XCN2 LN LP S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ offset x2.2 at the input: 2 um2, standard Vt (lvt matches worse)
+XCN1 LP LN S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ offset x1.2 at the input: 2 um2, standard Vt (lvt matches worse)
+XCN2 LN LP S2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ offset x1.2 at the input: 2 um2, standard Vt (lvt matches worse)
 XT2 S2 CLKE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ a sixth of XMR, so the latch waits for F
 
 * equal buffers, so the set-reset state never loads one latch side more than the other
