@@ -411,8 +411,8 @@ moved, and the small lvt latch devices match poorly.
 
 The latch pair is now standard-Vt nfet_01v8 at 4/0.5, the holders 6 um, the latch tail 1 um and the
 first tail 2 um, which lowers the pair's overdrive and lets the holders hand the F difference to
-the latch before the tail takes over. The same sixteen instances now give 7.3 mV sigma, and the
-latch pair's 5 mV shift moves the threshold 11 mV. Two tries on the way did not work. A latch tail
+the latch before the tail takes over. The same sixteen instances now give 7.3 mV sigma. A 5 mV shift on
+one latch device moves the threshold 6 mV, and on one holder 2 mV. Two tries on the way did not work. A latch tail
 switched by FN and FP in place of CLKE inverted the decision, and a latch pair at 8/0.25 gave no
 single clean threshold in most instances. The slice now resolves in 0.73 ns at ss_cold on the
 schematic (resolve bench), against 0.38 ns before, and the swing case still holds there.
