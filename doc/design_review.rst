@@ -184,6 +184,16 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
        389 CPU minutes, core.toml about 7 of them and the planted th fault 13.5, while a crossings
        run shared the cores for its first 25 minutes. With the extracted core in every bench, CI
        is well over its 30-minute aim.
+   * - DR15
+     - blocks a row
+     - The double-tail slice had an offset of 141 mV sigma at its own input (sixteen mismatch
+       instances), because its small lvt latch pair regenerated before the integrating nodes had
+       moved. Every mismatch sample of the thresholds bench failed, on the schematic and on the
+       extracted slice alike.
+     - The latch pair is standard-Vt 4/0.5, the holders 6 um and both tails smaller, which brings
+       it to 7.3 mV sigma at the slice input (doc/failures.rst, "Mismatch samples lost to the
+       slice's own offset").
+     - ``thresholds`` with 30 samples in CI (row ``linearity_yield``), ``make yield300``.
    * - RV1
      - blocks a row
      - Covers DR10 and DR11. The evaluation margin came from a table of planned settling times.
