@@ -39,12 +39,13 @@ def size(name):
     return SLICE[f"slice.{name}"]
 
 
-# met3 trunks of the left half; the right half of the slice is its mirror image. CLKE and S1 run as
-# twins on both sides, so that each latch and F node sees the same neighbours.
-SLICE_TRUNKS = {"IP": -6.7, "Q": -6.0, "BP": -3.9, "FN": -3.0, "LP": -1.9, "S1": -1.9, "CLKE": -0.8, "CLKB": 0.0}
+# met3 trunks of the left half; the right half of the slice is its mirror image. CLKE runs as twins on
+# both sides, so that each latch sees the same neighbours. FN and LP keep their trunks short and apart:
+# they only span the rows either side of the well edge, and S1 has no trunk at all.
+SLICE_TRUNKS = {"IP": -5.9, "Q": -6.73, "BP": -5.2, "FN": -3.6, "LP": -2.2, "CLKE": -0.8, "CLKB": 0.0}
 OTHER_SIDE = {"IP": "IN", "Q": "QB", "FN": "FP", "LP": "LN", "BP": "BN"}
 OTHER_SIDE.update({right: left for left, right in OTHER_SIDE.items()})
-TWINS = ("CLKE", "S1")
+TWINS = ("CLKE",)
 
 
 def slice_cell():
@@ -77,9 +78,15 @@ def slice_cell():
     ring_bottom = 0.0
     vss_tracks = [ring_bottom + 0.5]
 
-    # second latch nmos, Q = nor(BP, QB) on the left
+    # second latch nmos, Q = nor(BP, QB) on the left, and the clock inverter's nmos between them
     y = ring_bottom + 1.1
     w = size("XQN1")["w"]
+    inverter_w = size("XIN")["w"] / 2
+    clk_n = mos(sheet, -d.width(0.15, 2) / 2, y, inverter_w, 0.15, 2, [([0, 1], "top")])
+    bus(sheet, clk_n, [0, 2], vss_tracks[0])
+    drop(sheet, 0.0, y + inverter_w / 2)
+    reach("CLKB", 0, y + inverter_w / 2)
+    both_clocks(clk_n)
     for half, side in halves:
         latch = mos(half, t["Q"] - 0.61, y, w, 0.15, 2, [([0], "top"), ([1], "top")], between=0.34)
         bus(half, latch, [0, 2], vss_tracks[0])
@@ -89,56 +96,48 @@ def slice_cell():
         gate_to(half, side, latch, 1, latch.gates[1], lane[0], "BP")
         gate_to(half, side, latch, 0, latch.gates[0], lane[1 + side], "QB")
 
-    # F node resets, the buffer nmos and the clock inverter's nmos
+    # first latch nmos under the well edge: the tail switch in the middle, then each half's cross pair,
+    # F node reset and buffer nmos, all bottoms level
+    # The resets take CLKB from a lane under the row, because a clock lane above it would run beside
+    # only one of the two crossing latch stubs.
     vss_tracks.append(lane[2] + 0.6)
-    y = vss_tracks[1] + 0.55
-    inverter_w = size("XIN")["w"] / 2
-    clk_n = mos(sheet, -d.width(0.15, 2) / 2, y, inverter_w, 0.15, 2, [([0, 1], "top")])
-    bus(sheet, clk_n, [0, 2], vss_tracks[1])
-    drop(sheet, 0.0, y + inverter_w / 2)
-    reach("CLKB", 0, y + inverter_w / 2)
-    both_clocks(clk_n)
-    reset_w, buffer_w = size("XRF1")["w"], size("XLBN")["w"]
-    for half, side in halves:
-        reset = mos(half, t["FN"] - 0.145, y, reset_w, 0.15, 1, [([0], "top")])
-        buffer = mos(half, t["BP"] - 0.58, y, buffer_w, 0.15, 1, [([0], "top")])
-        for device, net, column in ((reset, "FN", 0), (buffer, "BP", 1)):
-            bus(half, device, [1 - column], vss_tracks[1])
-            drop(half, t[net], y + device.w / 2)
-            reach(net, side, y + device.w / 2)
-        lane = [max(reset.bars[0].y, buffer.bars[0].y) + 0.55 + n * TRACK for n in range(2)]
-        gate_to(half, side, buffer, 0, buffer.gates[0], lane[0], "LP")
-        gate_to(half, side, reset, 0, reset.gates[0], lane[1], "CLKB")
-
-    # first latch nmos: cross pairs in lvt on a tail switch, which sits a micron lower to keep its clock
-    # bar away from the crossing lanes
-    vss_tracks.append(lane[1] + 0.6)
-    tail_track = vss_tracks[2] + TRACK
-    y = tail_track + 0.55
+    tail_track = vss_tracks[1] + TRACK
+    reset_track = tail_track + TRACK
+    y = reset_track + 0.55
     tail_w = size("XT2")["w"] / 2
-    pair_w = size("XCN1")["w"] / 2
+    pair = size("XCN1")
+    pair_w = pair["w"] / 2
     switch = mos(sheet, -d.width(0.15, 2) / 2, y, tail_w, 0.15, 2, [([0, 1], "top")])
-    bus(sheet, switch, [0, 2], vss_tracks[2])
+    bus(sheet, switch, [0, 2], vss_tracks[1])
     bus(sheet, switch, [1], tail_track, reach=[t["LP"], t["LN"]])
     both_clocks(switch)
-    lvt_n = []
+    reset_w, buffer_w = size("XRF1")["w"], size("XLBN")["w"]
     for half, side in halves:
-        cross = mos(half, t["LP"] - 0.58, y + 1.0 + tail_w - pair_w, pair_w, 0.15, 2, [([0, 1], "top")])
-        bus(half, cross, [0, 2], cross.y + pair_w / 2, reach=[t["LP"]])
-        d.via2(half, t["LP"], cross.y + pair_w / 2)
-        reach("LP", side, cross.y + pair_w / 2)
+        cross = mos(half, t["LP"] - d.END - pair["l"] - d.BETWEEN / 2, y, pair_w, pair["l"], 2, [([0, 1], "top")])
+        bus(half, cross, [0, 2], y + pair_w - 0.4, reach=[t["LP"]])
+        d.via2(half, t["LP"], y + pair_w - 0.4)
+        reach("LP", side, y + pair_w - 0.4)
         d.column_to(half, cross, 1, tail_track)
         via1(half, t["LP"], tail_track)
-        lane = [cross.bars[0].y + 0.9 + n * TRACK for n in range(2)]
+        reset = mos(half, cross.x - 0.32 - d.width(0.15, 1), y, reset_w, 0.15, 1, [([0], "bottom")])
+        buffer = mos(half, t["BP"] - 0.15, y, buffer_w, 0.15, 1, [([0], "top")])
+        bus(half, buffer, [1], vss_tracks[1])
+        half.hline("met1", buffer.columns[1], reset.columns[0], y + buffer_w / 2, d.COLUMN)
+        drop(half, t["FN"], y + reset_w / 2)
+        reach("FN", side, y + reset_w / 2)
+        drop(half, t["BP"], y + buffer_w / 2)
+        reach("BP", side, y + buffer_w / 2)
+        lane = [cross.bars[0].y + 0.55 + n * TRACK for n in range(2)]
         gate_to(half, side, cross, 0, cross.gates[0], lane[side], "LN")
-        lvt_n.append((cross.x, cross.y, cross.right))
+        gate_to(half, side, buffer, 0, buffer.gates[0], lane[1 - side], "LP")
+        gate_to(half, side, reset, 0, reset.gates[0], reset_track, "CLKB")
     nmos_top = cross.bars[0].y + 0.185
 
-    # n-well ring; just inside it the first latch pmos, the buffer pmos, the second latch pmos and the
-    # clock inverter's pmos
+    # n-well ring; just inside it the clock inverter's pmos, the holders with the cross pmos, the buffer
+    # pmos and the second latch pmos
     well_bottom = lane[1] + 0.35 + d.TAP
     below = [well_bottom + 0.45, well_bottom + 0.45 + TRACK]
-    y = below[1] + 1.0 + 0.435
+    y = below[1] + 0.55 + 0.435
     vdd_levels = [y + 0.75]
     inverter_w = size("XIP")["w"] / 2
     clk_p = mos(sheet, -d.width(0.15, 2) / 2, y, inverter_w, 0.15, 2, [([0, 1], "bottom")])
@@ -147,36 +146,44 @@ def slice_cell():
     reach("CLKB", 0, y + 0.25)
     both_clocks(clk_p)
     w = size("XQP1")["w"]
+    # One diffusion of 1 um fingers: six holder fingers on FN, then the cross pmos on the inner end,
+    # so that its crossing stub is short. Drains on odd columns.
+    holders = round(size("XMR1")["w"] / size("XCP1")["w"])
+    finger = size("XCP1")["w"]
+    right = -1.0
+    latch_x = right - d.width(0.15, holders + 1)
     for half, side in halves:
-        latch = mos(half, t["LP"] - 0.65, y, size("XCP1")["w"], 0.15, 3, [([0], "bottom"), ([1, 2], "top")])
-        buffer = mos(half, t["BP"] - 0.58, y, size("XLBP")["w"], 0.15, 1, [([0], "top")])
+        latch = mos(half, latch_x, y, finger, 0.15, holders + 1,
+                    [(list(range(holders)), "top"), ([holders], "bottom")])
+        buffer = mos(half, t["BP"] - 0.15, y, size("XLBP")["w"], 0.15, 1, [([0], "bottom")])
         second = mos(half, t["Q"] - 0.145, y, w, 0.15, 2, [([0], "top"), ([1], "top")], between=0.34)
-        bus(half, latch, [0, 2], y + 0.25, reach=[t["LP"]])
+        bus(half, latch, list(range(1, holders + 2, 2)), y + 0.25, reach=[t["LP"]])
         d.via2(half, t["LP"], y + 0.25)
         reach("LP", side, y + 0.25)
+        drop(half, t["FN"], latch.bars[0].y)
+        reach("FN", side, latch.bars[0].y)
         drop(half, t["BP"], y + 0.25)
         reach("BP", side, y + 0.25)
         drop(half, t["Q"], y + 1.5)
         reach("Q", side, y + 1.5)
-        bus(half, latch, [1, 3], vdd_levels[0])
-        bus(half, buffer, [0], vdd_levels[0])
+        bus(half, latch, list(range(0, holders + 2, 2)), vdd_levels[0])
+        bus(half, buffer, [1], vdd_levels[0])
         bus(half, second, [2], vdd_levels[0])
-        gate_to(half, side, latch, 0, latch.gates[0], below[side], "LN")
-        # The crossing Q and QB stubs take the lowest lanes, three lanes below the input pair's stubs, and
-        # each reaches both lanes so that the F, L and input nets cross them alike.
-        lane = [second.bars[0].y + 0.55 + n * TRACK for n in range(7)]
+        gate_to(half, side, latch, 1, latch.gates[holders], below[side], "LN")
+        gate_to(half, side, buffer, 0, buffer.gates[0], below[1 - side], "LP")
+        # The crossing Q and QB stubs take the lowest lanes, and each reaches both lanes so that the F
+        # and input nets cross them alike.
+        lane = [second.bars[0].y + 0.55 + n * TRACK for n in range(5)]
         gate_to(half, side, second, 0, second.gates[0], lane[side], "QB")
         half.vline("met1", second.gates[0], lane[0], lane[1] + 0.16, 0.26)
-        gate_to(half, side, latch, 1, latch.gates[1], lane[2], "FN")
-        gate_to(half, side, buffer, 0, buffer.gates[0], lane[3], "LP")
-        gate_to(half, side, second, 1, second.gates[1], lane[4], "BP")
+        gate_to(half, side, second, 1, second.gates[1], lane[2], "BP")
         edge = second.x
 
     # input pair: two rows, each dummy, A, A, B, B, dummy, with A and B swapped in the second row
     pair = size("XP1A")
     l, w = pair["l"], pair["w"] / 2
     x = -d.width(l, 6) / 2
-    y = lane[6] + 0.45 + 0.435
+    y = lane[4] + 0.45 + 0.435
     lower = mos(sheet, x, y, w, l, 6, [([0], "bottom"), ([1, 2], "bottom"), ([3, 4], "bottom"), ([5], "bottom")])
     upper = mos(sheet, x, y + w + 0.6, w, l, 6, [([0], "top"), ([1, 2], "top"), ([3, 4], "top"), ([5], "top")])
     # Both F buses of the first row are short and level. Those of the second row cross over, so they
@@ -185,31 +192,28 @@ def slice_cell():
                                        (lower, ("FP", "FN"), (0.35, w - 0.35, w / 2))):
         tie(sheet, row, 0, 0)
         tie(sheet, row, 5, 6)
-        bus(sheet, row, [0, 1, 3, 5, 6], row.y + levels[2], reach=[t["S1"], -t["S1"]])
-        for x_twin in (t["S1"], -t["S1"]):
-            d.via2(sheet, x_twin, row.y + levels[2])
-        reach("S1", 0, row.y + levels[2])
+        bus(sheet, row, [0, 1, 3, 5, 6], row.y + levels[2])
         for column, net, level in ((2, left, levels[0]), (4, right, levels[1])):
             bus(sheet, row, [column], row.y + level, reach=[t[net]])
             d.via2(sheet, t[net], row.y + level)
             reach(net, 0, row.y + level)
+    # The rows' middle S1 columns meet in met1 across the gap between them.
+    sheet.vline("met1", 0.0, lower.y + lower.w / 2, upper.y + upper.w / 2, d.COLUMN)
     lvt_p = (x - 0.18, y - 0.18, upper.right + 0.18, upper.top + 0.18)
-    gate_to(sheet, 0, lower, 2, lower.gates[3], lane[6], "IP")
-    gate_to(sheet, 0, lower, 1, lower.gates[1], lane[5], "IN")
+    gate_to(sheet, 0, lower, 2, lower.gates[3], lane[4], "IP")
+    gate_to(sheet, 0, lower, 1, lower.gates[1], lane[3], "IN")
     top_lane = upper.bars[1].y + 0.55
     gate_to(sheet, 0, upper, 1, upper.gates[1], top_lane, "IP")
     gate_to(sheet, 0, upper, 2, upper.gates[4], top_lane, "IN")
 
-    # first stage tail
+    # first stage tail, its drain straight down to the upper row's S1 bus in met2
     w = size("XT1")["w"] / 2
     y = top_lane + 0.6
     source = mos(sheet, -d.width(0.15, 2) / 2, y, w, 0.15, 2, [([0, 1], "top")])
-    vdd_levels.append(y + 0.4)
+    vdd_levels.append(y + w - 0.25)
     bus(sheet, source, [0, 2], vdd_levels[-1])
-    bus(sheet, source, [1], y + w - 0.4, reach=[t["S1"], -t["S1"]])
-    for x_twin in (t["S1"], -t["S1"]):
-        d.via2(sheet, x_twin, y + w - 0.4)
-    reach("S1", 0, y + w - 0.4)
+    bus(sheet, source, [1], y + 0.25)
+    sheet.vline("met2", 0.0, upper.y + upper.w - 0.35, y + 0.25, 0.28)
     clock = source.bars[0].y
     via1(sheet, t["CLKB"], clock)
     d.via2(sheet, t["CLKB"], clock)
@@ -226,9 +230,6 @@ def slice_cell():
     top = well_top + d.TAP + 0.18 + 0.3
     ring(sheet, -edge, ring_bottom, edge, top, "p")
     sheet.rect("nsdm", -edge + d.IMPLANT, ring_bottom + d.IMPLANT, edge - d.IMPLANT, nmos_top + 0.3)
-    for x, y, right in lvt_n:
-        sheet.rect("lvtn", x - 0.18, y - 0.18, right + 0.18, y + pair_w + 0.18)
-        sheet.rect("lvtn", -right - 0.18, y - 0.18, -x + 0.18, y + pair_w + 0.18)
     sheet.rect("lvtn", *lvt_p)
 
     # supplies
