@@ -10,6 +10,7 @@ from devices import Sheet, bus, bar_to, drop, mos, ring, stub, tie, trunk, via1
 
 ROOT = Path(__file__).resolve().parent.parent
 TRACK = 0.42
+CROSSING = 0.62  # pitch of the LP and LN stubs where they run side by side
 
 
 def sizes(netlist):
@@ -101,42 +102,47 @@ def slice_cell():
     # The resets take CLKB from a lane under the row, because a clock lane above it would run beside
     # only one of the two crossing latch stubs.
     vss_tracks.append(lane[2] + 0.6)
-    tail_track = vss_tracks[1] + TRACK
-    reset_track = tail_track + TRACK
-    y = reset_track + 0.55
+    reset_track = vss_tracks[1] + TRACK
+    tail_track = reset_track + CROSSING
+    y = tail_track + 0.55
     tail_w = size("XT2")["w"] / 2
     pair = size("XCN1")
     pair_w = pair["w"] / 2
-    switch = mos(sheet, -d.width(0.15, 2) / 2, y, tail_w, 0.15, 2, [([0, 1], "top")])
+    switch = mos(sheet, -d.width(0.15, 2) / 2, y, tail_w, 0.15, 2, [([0, 1], "top")], bare=True)
     bus(sheet, switch, [0, 2], vss_tracks[1])
-    bus(sheet, switch, [1], tail_track, reach=[t["LP"], t["LN"]])
     both_clocks(switch)
     reset_w, buffer_w = size("XRF1")["w"], size("XLBN")["w"]
     for half, side in halves:
-        cross = mos(half, t["LP"] - d.END - pair["l"] - d.BETWEEN / 2, y, pair_w, pair["l"], 2, [([0, 1], "top")])
-        bus(half, cross, [0, 2], y + pair_w - 0.4, reach=[t["LP"]])
-        d.via2(half, t["LP"], y + pair_w - 0.4)
+        cross = mos(half, t["LP"] - d.END - pair["l"] - d.BETWEEN / 2, y, pair_w, pair["l"], 2, [([0, 1], "top")],
+                    bare=True)
+        # drain in the middle, so that LP carries one column of junction and no bus
+        d.column_to(half, cross, 1, y + pair_w - 0.4)
+        drop(half, t["LP"], y + pair_w - 0.4)
         reach("LP", side, y + pair_w - 0.4)
-        d.column_to(half, cross, 1, tail_track)
-        via1(half, t["LP"], tail_track)
-        reset = mos(half, cross.x - 0.32 - d.width(0.15, 1), y, reset_w, 0.15, 1, [([0], "bottom")])
+        for column in (0, 2):
+            d.column_to(half, cross, column, tail_track)
+            via1(half, cross.columns[column], tail_track)
+        reset = mos(half, cross.x - 0.32 - d.width(0.15, 1), y, reset_w, 0.15, 1, [([0], "bottom")], bare=True)
         buffer = mos(half, t["BP"] - 0.15, y, buffer_w, 0.15, 1, [([0], "top")])
         bus(half, buffer, [1], vss_tracks[1])
+        d.column_to(half, reset, 0, y + buffer_w / 2)
         half.hline("met1", buffer.columns[1], reset.columns[0], y + buffer_w / 2, d.COLUMN)
+        d.column_to(half, reset, 1, y + reset_w / 2)
         drop(half, t["FN"], y + reset_w / 2)
         reach("FN", side, y + reset_w / 2)
         drop(half, t["BP"], y + buffer_w / 2)
         reach("BP", side, y + buffer_w / 2)
-        lane = [cross.bars[0].y + 0.55 + n * TRACK for n in range(2)]
+        lane = [cross.bars[0].y + 0.55 + n * CROSSING for n in range(2)]
         gate_to(half, side, cross, 0, cross.gates[0], lane[side], "LN")
         gate_to(half, side, buffer, 0, buffer.gates[0], lane[1 - side], "LP")
         gate_to(half, side, reset, 0, reset.gates[0], reset_track, "CLKB")
+    bus(sheet, switch, [1], tail_track, reach=[cross.columns[0], -cross.columns[0]])
     nmos_top = cross.bars[0].y + 0.185
 
     # n-well ring; just inside it the clock inverter's pmos, the holders with the cross pmos, the buffer
     # pmos and the second latch pmos
     well_bottom = lane[1] + 0.35 + d.TAP
-    below = [well_bottom + 0.45, well_bottom + 0.45 + TRACK]
+    below = [well_bottom + 0.45, well_bottom + 0.45 + CROSSING]
     y = below[1] + 0.55 + 0.435
     vdd_levels = [y + 0.75]
     inverter_w = size("XIP")["w"] / 2
@@ -154,7 +160,7 @@ def slice_cell():
     latch_x = right - d.width(0.15, holders + 1)
     for half, side in halves:
         latch = mos(half, latch_x, y, finger, 0.15, holders + 1,
-                    [(list(range(holders)), "top"), ([holders], "bottom")])
+                    [(list(range(holders)), "top"), ([holders], "bottom")], bare=True)
         buffer = mos(half, t["BP"] - 0.15, y, size("XLBP")["w"], 0.15, 1, [([0], "bottom")])
         second = mos(half, t["Q"] - 0.145, y, w, 0.15, 2, [([0], "top"), ([1], "top")], between=0.34)
         bus(half, latch, list(range(1, holders + 2, 2)), y + 0.25, reach=[t["LP"]])
@@ -184,8 +190,10 @@ def slice_cell():
     l, w = pair["l"], pair["w"] / 2
     x = -d.width(l, 6) / 2
     y = lane[4] + 0.45 + 0.435
-    lower = mos(sheet, x, y, w, l, 6, [([0], "bottom"), ([1, 2], "bottom"), ([3, 4], "bottom"), ([5], "bottom")])
-    upper = mos(sheet, x, y + w + 0.6, w, l, 6, [([0], "top"), ([1, 2], "top"), ([3, 4], "top"), ([5], "top")])
+    lower = mos(sheet, x, y, w, l, 6, [([0], "bottom"), ([1, 2], "bottom"), ([3, 4], "bottom"), ([5], "bottom")],
+                bare=True)
+    upper = mos(sheet, x, y + w + 0.6, w, l, 6, [([0], "top"), ([1, 2], "top"), ([3, 4], "top"), ([5], "top")],
+                bare=True)
     # Both F buses of the first row are short and level. Those of the second row cross over, so they
     # sit either side of its S1 bus, equally far from it.
     for row, (left, right), levels in ((upper, ("FN", "FP"), (0.35, 0.35, w - 0.35)),
@@ -198,7 +206,7 @@ def slice_cell():
             d.via2(sheet, t[net], row.y + level)
             reach(net, 0, row.y + level)
     # The rows' middle S1 columns meet in met1 across the gap between them.
-    sheet.vline("met1", 0.0, lower.y + lower.w / 2, upper.y + upper.w / 2, d.COLUMN)
+    sheet.vline("met1", 0.0, lower.y + lower.w / 2, upper.y + upper.w - 0.35, d.COLUMN)
     lvt_p = (x - 0.18, y - 0.18, upper.right + 0.18, upper.top + 0.18)
     gate_to(sheet, 0, lower, 2, lower.gates[3], lane[4], "IP")
     gate_to(sheet, 0, lower, 1, lower.gates[1], lane[3], "IN")
@@ -209,7 +217,7 @@ def slice_cell():
     # first stage tail, its drain straight down to the upper row's S1 bus in met2
     w = size("XT1")["w"] / 2
     y = top_lane + 0.6
-    source = mos(sheet, -d.width(0.15, 2) / 2, y, w, 0.15, 2, [([0, 1], "top")])
+    source = mos(sheet, -d.width(0.15, 2) / 2, y, w, 0.15, 2, [([0, 1], "top")], bare=True)
     vdd_levels.append(y + w - 0.25)
     bus(sheet, source, [0, 2], vdd_levels[-1])
     bus(sheet, source, [1], y + 0.25)

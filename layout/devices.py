@@ -138,23 +138,27 @@ class Mos:
     right: float
     bars: list = field(default_factory=list)
     column_span: tuple = (0, 0)  # met1 of every column, bottom and top
+    bare: bool = False  # columns in li only, met1 just where a via lands
+    li_span: tuple = (0, 0)
+    contacts: dict = field(default_factory=dict)  # bare columns: y of each mcon placed so far
 
     @property
     def top(self):
         return self.y + self.w
 
 
-def mos(sheet, x, y, w, l, fingers, bars, between=BETWEEN):
+def mos(sheet, x, y, w, l, fingers, bars, between=BETWEEN, bare=False):
     """Equal fingers on one diffusion, from (x, y) at its lower left corner. bars lists (gate indices, "top" or
     "bottom"): each group is joined by a contacted poly bar on that side, with li and a met1 strip over it.
     Every source and drain column is contacted up to met1. A wider between leaves room for single-gate contacts
-    side by side."""
+    side by side. Bare columns stop at li, and column_to later adds met1 only where a wire leaves, which keeps
+    the side coupling between neighbouring columns low."""
     gates = [x + END + l / 2 + n * (l + between) for n in range(fingers)]
     right = gates[-1] + l / 2 + END
     columns = [x + END - GATE_TO_LICON - LICON / 2] + [gate + l / 2 + between / 2 for gate in gates[:-1]]
     columns.append(gates[-1] + l / 2 + GATE_TO_LICON + LICON / 2)
     sheet.rect("diff", x, y, right, y + w)
-    device = Mos(x, y, w, l, gates, columns, right)
+    device = Mos(x, y, w, l, gates, columns, right, bare=bare)
 
     # gates and their bars
     reach = {index: [y - ENDCAP, y + w + ENDCAP] for index in range(fingers)}
@@ -186,6 +190,10 @@ def mos(sheet, x, y, w, l, fingers, bars, between=BETWEEN):
         if li_high - li_low < 0.36:
             li_low, li_high = (li_low + li_high) / 2 - 0.18, (li_low + li_high) / 2 + 0.18
         sheet.rect("li", column - 0.085, li_low, column + 0.085, li_high)
+        device.li_span = (li_low, li_high)
+        if bare:
+            device.column_span = (li_low, li_high)
+            continue
         low, high = mcon_column(sheet, column, li_low, li_high)
         low, high = low - 0.06, high + 0.06
         if high - low < 0.34:
@@ -199,6 +207,17 @@ def column_to(sheet, device, index, y):
     """Stretch one column's met1 to reach a via at y."""
     low, high = device.column_span
     x = device.columns[index]
+    if device.bare:
+        low, high = device.li_span
+        contact = min(max(y, low + 0.085), high - 0.085)
+        placed = device.contacts.setdefault(index, [])
+        near = [other for other in placed if abs(other - contact) < 0.4]
+        if near:
+            contact = near[0]
+        else:
+            sheet.box("mcon", x, contact, 0.17, 0.17)
+            placed.append(contact)
+        low, high = contact - 0.145, contact + 0.145
     sheet.rect("met1", x - COLUMN / 2, min(low, y - 0.16), x + COLUMN / 2, max(high, y + 0.16))
 
 
