@@ -43,7 +43,7 @@ def size(name):
 # met3 trunks of the left half; the right half of the slice is its mirror image. CLKE runs as twins on
 # both sides, so that each latch sees the same neighbours. FN and LP keep their trunks short and apart:
 # they only span the rows either side of the well edge, and S1 has no trunk at all.
-SLICE_TRUNKS = {"IP": -5.9, "Q": -6.73, "BP": -5.2, "FN": -3.6, "LP": -2.2, "CLKE": -0.8, "CLKB": 0.0}
+SLICE_TRUNKS = {"IP": -6.0, "Q": -6.83, "BP": -5.3, "FN": -3.7, "LP": -2.3, "CLKE": -0.9, "CLKB": 0.0}
 OTHER_SIDE = {"IP": "IN", "Q": "QB", "FN": "FP", "LP": "LN", "BP": "BN"}
 OTHER_SIDE.update({right: left for left, right in OTHER_SIDE.items()})
 TWINS = ("CLKE",)
@@ -79,15 +79,9 @@ def slice_cell():
     ring_bottom = 0.0
     vss_tracks = [ring_bottom + 0.5]
 
-    # second latch nmos, Q = nor(BP, QB) on the left, and the clock inverter's nmos between them
+    # second latch nmos, Q = nor(BP, QB) on the left
     y = ring_bottom + 1.1
     w = size("XQN1")["w"]
-    inverter_w = size("XIN")["w"] / 2
-    clk_n = mos(sheet, -d.width(0.15, 2) / 2, y, inverter_w, 0.15, 2, [([0, 1], "top")])
-    bus(sheet, clk_n, [0, 2], vss_tracks[0])
-    drop(sheet, 0.0, y + inverter_w / 2)
-    reach("CLKB", 0, y + inverter_w / 2)
-    both_clocks(clk_n)
     for half, side in halves:
         latch = mos(half, t["Q"] - 0.61, y, w, 0.15, 2, [([0], "top"), ([1], "top")], between=0.34)
         bus(half, latch, [0, 2], vss_tracks[0])
@@ -97,19 +91,25 @@ def slice_cell():
         gate_to(half, side, latch, 1, latch.gates[1], lane[0], "BP")
         gate_to(half, side, latch, 0, latch.gates[0], lane[1 + side], "QB")
 
-    # first latch nmos under the well edge: the tail switch in the middle, then each half's cross pair,
-    # F node reset and buffer nmos, all bottoms level
-    # The resets take CLKB from a lane under the row, because a clock lane above it would run beside
-    # only one of the two crossing latch stubs.
+    # first latch nmos under the well edge: the tail switch and the clock inverter's nmos in the middle,
+    # then each half's cross pair, F node reset and buffer nmos, all bottoms level. The resets take CLKB
+    # from a lane under the row, because a clock lane above it would run beside only one of the two
+    # crossing latch stubs.
     vss_tracks.append(lane[2] + 0.6)
     reset_track = vss_tracks[1] + TRACK
     tail_track = reset_track + CROSSING
     y = tail_track + 0.55
     tail_w = size("XT2")["w"] / 2
+    assert size("XIN")["w"] / 2 == tail_w, "the clock inverter's nmos shares the tail switch's diffusion"
     pair = size("XCN1")
     pair_w = pair["w"] / 2
-    switch = mos(sheet, -d.width(0.15, 2) / 2, y, tail_w, 0.15, 2, [([0, 1], "top")], bare=True)
-    bus(sheet, switch, [0, 2], vss_tracks[1])
+    # One diffusion with CLKE on every gate (inverter, tail, tail, inverter), so that CLKB and S2 stay
+    # short and the clock trunks end at the well edge.
+    switch = mos(sheet, -d.width(0.15, 4) / 2, y, tail_w, 0.15, 4, [([0, 1, 2, 3], "top")], bare=True)
+    bus(sheet, switch, [1, 3], vss_tracks[1])
+    bus(sheet, switch, [0, 4], y + tail_w / 2)
+    d.via2(sheet, t["CLKB"], y + tail_w / 2)
+    reach("CLKB", 0, y + tail_w / 2)
     both_clocks(switch)
     reset_w, buffer_w = size("XRF1")["w"], size("XLBN")["w"]
     for half, side in halves:
@@ -136,7 +136,7 @@ def slice_cell():
         gate_to(half, side, cross, 0, cross.gates[0], lane[side], "LN")
         gate_to(half, side, buffer, 0, buffer.gates[0], lane[1 - side], "LP")
         gate_to(half, side, reset, 0, reset.gates[0], reset_track, "CLKB")
-    bus(sheet, switch, [1], tail_track, reach=[cross.columns[0], -cross.columns[0]])
+    bus(sheet, switch, [2], tail_track, reach=[cross.columns[0], -cross.columns[0]])
     nmos_top = cross.bars[0].y + 0.185
 
     # n-well ring; just inside it the clock inverter's pmos, the holders with the cross pmos, the buffer
