@@ -92,12 +92,9 @@ def slice_cell():
         gate_to(half, side, latch, 0, latch.gates[0], lane[1 + side], "QB")
 
     # first latch nmos under the well edge: the tail switch and the clock inverter's nmos in the middle,
-    # then each half's cross pair, F node reset and buffer nmos, all bottoms level. The resets take CLKB
-    # from a lane under the row, because a clock lane above it would run beside only one of the two
-    # crossing latch stubs.
+    # then each half's cross pair, F node reset and buffer nmos, all bottoms level
     vss_tracks.append(lane[2] + 0.6)
-    reset_track = vss_tracks[1] + TRACK
-    tail_track = reset_track + CROSSING
+    tail_track = vss_tracks[1] + CROSSING
     y = tail_track + 0.55
     tail_w = size("XT2")["w"] / 2
     assert size("XIN")["w"] / 2 == tail_w, "the clock inverter's nmos shares the tail switch's diffusion"
@@ -116,17 +113,16 @@ def slice_cell():
         cross = mos(half, t["LP"] - d.END - pair["l"] - d.BETWEEN / 2, y, pair_w, pair["l"], 2, [([0, 1], "top")],
                     bare=True)
         # drain in the middle, so that LP carries one column of junction and no bus
-        d.column_to(half, cross, 1, y + pair_w - 0.4)
-        drop(half, t["LP"], y + pair_w - 0.4)
-        reach("LP", side, y + pair_w - 0.4)
+        d.column_to(half, cross, 1, y + pair_w - 0.15)
+        drop(half, t["LP"], y + pair_w - 0.15)
+        reach("LP", side, y + pair_w - 0.15)
         for column in (0, 2):
             d.column_to(half, cross, column, tail_track)
             via1(half, cross.columns[column], tail_track)
-        reset = mos(half, cross.x - 0.32 - d.width(0.15, 1), y, reset_w, 0.15, 1, [([0], "bottom")], bare=True)
+        reset = mos(half, cross.x - 0.32 - d.width(0.15, 1), y, reset_w, 0.15, 1, [([0], "top")], bare=True)
         buffer = mos(half, t["BP"] - 0.15, y, buffer_w, 0.15, 1, [([0], "top")])
         bus(half, buffer, [1], vss_tracks[1])
-        d.column_to(half, reset, 0, y + buffer_w / 2)
-        half.hline("met1", buffer.columns[1], reset.columns[0], y + buffer_w / 2, d.COLUMN)
+        bus(half, reset, [0], vss_tracks[1])
         d.column_to(half, reset, 1, y + reset_w / 2)
         drop(half, t["FN"], y + reset_w / 2)
         reach("FN", side, y + reset_w / 2)
@@ -135,7 +131,9 @@ def slice_cell():
         lane = [cross.bars[0].y + 0.55 + n * CROSSING for n in range(2)]
         gate_to(half, side, cross, 0, cross.gates[0], lane[side], "LN")
         gate_to(half, side, buffer, 0, buffer.gates[0], lane[1 - side], "LP")
-        gate_to(half, side, reset, 0, reset.gates[0], reset_track, "CLKB")
+        # The reset gates take CLKB over the cross pair, under the LP drop and clear of the lanes where
+        # the latch stubs cross.
+        gate_to(half, side, reset, 0, reset.gates[0], y + pair_w - 0.64, "CLKB")
     bus(sheet, switch, [2], tail_track, reach=[cross.columns[0], -cross.columns[0]])
     nmos_top = cross.bars[0].y + 0.185
 
@@ -179,11 +177,27 @@ def slice_cell():
         gate_to(half, side, buffer, 0, buffer.gates[0], below[1 - side], "LP")
         # The crossing Q and QB stubs take the lowest lanes, and each reaches both lanes so that the F
         # and input nets cross them alike.
-        lane = [second.bars[0].y + 0.55 + n * TRACK for n in range(5)]
+        lane = [second.bars[0].y + 0.55 + n * TRACK for n in range(3)]
         gate_to(half, side, second, 0, second.gates[0], lane[side], "QB")
         half.vline("met1", second.gates[0], lane[0], lane[1] + 0.16, 0.26)
         gate_to(half, side, second, 1, second.gates[1], lane[2], "BP")
         edge = second.x
+
+    # first stage tail under the input pair, its gate bar facing the clock inverter and its drain up to the
+    # pair in met3
+    w = size("XT1")["w"] / 2
+    y = lane[2] + 0.55 + 0.435
+    source = mos(sheet, -d.width(0.15, 2) / 2, y, w, 0.15, 2, [([0, 1], "bottom")], bare=True)
+    vdd_levels.append(y + 0.25)
+    bus(sheet, source, [0, 2], vdd_levels[-1])
+    bus(sheet, source, [1], y + w - 0.25)
+    d.via2(sheet, 0.0, y + w - 0.25)
+    tail_top = y + w - 0.25
+    clock = source.bars[0].y
+    via1(sheet, t["CLKB"], clock)
+    d.via2(sheet, t["CLKB"], clock)
+    reach("CLKB", 0, clock)
+    lane += [y + w + 0.5, y + w + 0.5 + TRACK]
 
     # input pair: two rows, each dummy, A, A, B, B, dummy, with A and B swapped in the second row
     pair = size("XP1A")
@@ -207,6 +221,8 @@ def slice_cell():
             reach(net, 0, row.y + level)
     # The rows' middle S1 columns meet in met1 across the gap between them.
     sheet.vline("met1", 0.0, lower.y + lower.w / 2, upper.y + upper.w - 0.35, d.COLUMN)
+    d.via2(sheet, 0.0, lower.y + lower.w / 2)
+    trunk(sheet, 0.0, tail_top - 0.17, lower.y + lower.w / 2 + 0.17)
     lvt_p = (x - 0.18, y - 0.18, upper.right + 0.18, upper.top + 0.18)
     gate_to(sheet, 0, lower, 2, lower.gates[3], lane[4], "IP")
     gate_to(sheet, 0, lower, 1, lower.gates[1], lane[3], "IN")
@@ -214,21 +230,8 @@ def slice_cell():
     gate_to(sheet, 0, upper, 1, upper.gates[1], top_lane, "IP")
     gate_to(sheet, 0, upper, 2, upper.gates[4], top_lane, "IN")
 
-    # first stage tail, its drain straight down to the upper row's S1 bus in met2
-    w = size("XT1")["w"] / 2
-    y = top_lane + 0.6
-    source = mos(sheet, -d.width(0.15, 2) / 2, y, w, 0.15, 2, [([0, 1], "top")], bare=True)
-    vdd_levels.append(y + w - 0.25)
-    bus(sheet, source, [0, 2], vdd_levels[-1])
-    bus(sheet, source, [1], y + 0.25)
-    sheet.vline("met2", 0.0, upper.y + upper.w - 0.35, y + 0.25, 0.28)
-    clock = source.bars[0].y
-    via1(sheet, t["CLKB"], clock)
-    d.via2(sheet, t["CLKB"], clock)
-    reach("CLKB", 0, clock)
-    well_top = clock + 0.185 + 0.6
-
     # wells, implants and rings
+    well_top = top_lane + 0.6
     pmos_edge = max(abs(edge), abs(lower.x)) + 0.6
     ring(sheet, -pmos_edge, well_bottom, pmos_edge, well_top, "n")
     outer = pmos_edge + d.TAP + 0.18
