@@ -68,12 +68,15 @@ def slice_cell():
 
     def both_clocks(device):
         """A gate bar in the middle, stretched at its own height out to both CLKE twins, so that no clock
-        wire runs in the lanes where the latch stubs cross."""
+        wire runs in the lanes where the latch stubs cross. The twins run in met4, a layer above CLKB,
+        which keeps CLKE's edge from coupling into CLKB."""
         y = device.bars[0].y
         sheet.hline("met1", t["CLKE"] - 0.16, -t["CLKE"] + 0.16, y, 0.33)
         for x in (t["CLKE"], -t["CLKE"]):
             via1(sheet, x, y)
             d.via2(sheet, x, y)
+            d.via3(sheet, x, y)
+            sheet.box("met3", x, y, 0.5, 0.5)
         reach("CLKE", 0, y)
 
     ring_bottom = 0.0
@@ -259,9 +262,13 @@ def slice_cell():
             spans[net] = spans[other] = (min(spans[net][0], spans[other][0]), max(spans[net][1], spans[other][1]))
     for net, (low, high) in spans.items():
         for x in (t[net], -t[net]) if net in TWINS else (t[net],):
-            trunk(sheet, x, low - 0.17, high + 0.17)
-    for net in ("IP", "IN", "CLKE", "Q", "QB", "LP", "LN"):
+            if net == "CLKE":
+                sheet.vline("met4", x, low - 0.17, high + 0.17, d.TRUNK)
+            else:
+                trunk(sheet, x, low - 0.17, high + 0.17)
+    for net in ("IP", "IN", "Q", "QB", "LP", "LN"):
         sheet.label("met3", net, t[net], sum(spans[net]) / 2)
+    sheet.label("met4", "CLKE", t["CLKE"], sum(spans["CLKE"]) / 2)
     sheet.label("met1", "VDD", 0, well_top + d.TAP / 2)
     sheet.label("met1", "VSS", 0, ring_bottom - d.TAP / 2)
     rail = top + d.TAP / 2
