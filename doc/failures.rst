@@ -329,6 +329,15 @@ twin trunks either side of the middle, clock gates joined at their own bar heigh
 stubs in lanes away from the clock and from the input stubs. Resolve at ss_cold then settles in
 0.92 ns with every decision right.
 
+Reset clock beside one latch stub
+---------------------------------
+
+The first redraw for the 4/0.5 um latch pair took CLKB to the F node resets in a third lane above
+the cross pair, next to the lane in which the LP stub crosses to the other half. LP then carried
+1.35 fF to CLKB and LN 0.77 fF, the kind of imbalance that made the first drawn slice decide one
+way. The resets now take CLKB over the cross pair itself, below the LP and LN drops and away from
+both crossing lanes (0.50 and 0.65 fF on the final drawing).
+
 Floating fingers in part-filled rows
 ------------------------------------
 

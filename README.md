@@ -155,11 +155,15 @@ cells in every bench.
 
 ![The drawn slice and adjuster](doc/core.png)
 
-The slice is 16.34 by 33.82 um inside a p+ ring, with its PMOS in an n-well with its own n+ ring.
+The slice is 17.75 by 28.23 um inside a p+ ring, with its PMOS in an n-well with its own n+ ring.
 The input pair is a common-centroid quad: each side is four 2.5 by 0.35 um low-threshold fingers
 laid A A B B over B B A A, with a dummy gate at each row end. Each half of the slice is drawn once
-and mirrored, with CLKE and S1 as twin trunks either side of the centre, so the latch sides see the
-same wiring.
+and mirrored. The nodes that move during a decision stay next to the well edge: the cross pair,
+F reset and tail switch just below it, and the holders with the cross pmos (one diffusion of seven
+1 um fingers) just above it, with the first tail between them and the input pair. Their source and
+drain columns are contacted in li only, with met1 where a wire leaves, S1 has no trunk, and the
+clock inverter's nmos shares the tail switch's diffusion. CLKE runs as twin met4 trunks either
+side of the centre, above the CLKB trunk, so the latch sides see the same wiring.
 
 The adjuster is 104.76 by 146.85 um. Its MIM units form one array of 6 by 11 cells of 6.5 by
 7.4 um: a ring of dummies, then the D1, A, B and D2 columns, with B and D2 drawn as mirror images of
