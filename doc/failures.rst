@@ -402,6 +402,33 @@ DELAY 4 is kept, because the ramp, whose swing after the hold comes through the 
 holds its codes with it. The swing case needs a slice whose integrating nodes are drawn with
 less wiring, or a larger first-stage tail, and stays pending.
 
+The slice was then resized (latch pair 4/0.5 um in standard Vt, holders 6 um, tails 2 and 1 um) and
+redrawn with less wiring on its fast nodes:
+
+======  ====================  ===================
+Net     previous drawing, fF  present drawing, fF
+======  ====================  ===================
+FN, FP  7.41, 7.52            5.40, 5.62
+LP, LN  8.70, 8.66            7.19, 7.08
+S1      10.34                 5.72
+S2      2.50                  2.77
+CLKB    7.95                  5.08
+CLKE    5.80                  3.41
+======  ====================  ===================
+
+With the new sizes the schematic settles in 0.73 ns at ss_cold and keeps the swing case (12 of
+12). The extracted core settles in 1.03 ns there with 0 of 12 (12 of 12 at tt), and its edge
+comes 1.18 ns after CLK falls against 0.96 ns on the schematic. Mixed decks, run by hand at
+ss_cold, show that each part alone loses the swing case. The schematic slice on the extracted
+adjuster got 0 of 12, and so did the extracted slice on the schematic adjuster (settle 1.02 ns).
+In the latter, taking the wiring off CLKB and CLKE gave 12 of 12 (settle 0.95 ns), while taking it
+off CLKB alone gave 2 of 12, off S1 alone 0, and off FN and FP alone changed nothing. Taking it off
+LP and LN brought settling from 1.06 to 0.86 ns on the first redraw, with the swing case still lost.
+The drawn slice's 1 um clock nmos pulls CLKB down about 70 ps later than on the schematic, CLKE's
+own wiring on 15 slices delays the edge by 26 ps, and the F nodes have only just started to rise
+when the swing arrives, about 280 ps after CLKE rises. The swing case needs an earlier edge from
+the adjuster and a faster CLKB (a wider clock inverter is a netlist change), and stays pending.
+
 Mismatch samples lost on the drawn slices (open)
 ------------------------------------------------
 

@@ -79,10 +79,10 @@ A few more figures from the same run:
 | Ideal 4-bit quantiser on the sine's 64 samples | 25.27 dB | | |
 
 The track-and-hold noise is an estimate from `.noise` in track, printed by the th bench apart from
-its transient SNDR, since ngspice's devices are silent in a transient. The drawn slice is 552.7 um2
+its transient SNDR, since ngspice's devices are silent in a transient. The drawn slice is 512.6 um2
 and the drawn adjuster 15384 um2 (`signoff run signoff/core.toml`, which ends SIGNOFF PASS with
-`duty_step` at 1.97, 2.36 and 1.88% and `resolve_settle` at 0.916 ns at ss_cold on the extracted
-cells).
+`duty_step` at 2.00, 2.33 and 1.88% and `resolve_settle` at 1.029 ns at ss_cold on the extracted
+cells of the resized slice).
 
 `make yield300`, the 300-sample linearity run, has not been run yet. `doc/crossings.rst` holds the
 crossings run, made on commit 7ea7c86, before chain B lost its fixed unit, so its duty rows predate
