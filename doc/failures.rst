@@ -418,8 +418,8 @@ CLKE    5.80                  3.41
 
 With the new sizes the schematic settles in 0.73 ns at ss_cold and keeps the swing case (12 of
 12). The extracted core settles in 1.03 ns there with 0 of 12 (12 of 12 at tt), and its edge
-comes 1.18 ns after CLK falls against 0.96 ns on the schematic. Mixed decks, run by hand at
-ss_cold, show that each part alone loses the swing case. The schematic slice on the extracted
+comes 1.18 ns after CLK falls against 0.96 ns on the schematic. Mixed decks at ss_cold, outside
+signoff, show that each part alone loses the swing case. The schematic slice on the extracted
 adjuster got 0 of 12, and so did the extracted slice on the schematic adjuster (settle 1.02 ns).
 In the latter, taking the wiring off CLKB and CLKE gave 12 of 12 (settle 0.95 ns), while taking it
 off CLKB alone gave 2 of 12, off S1 alone 0, and off FN and FP alone changed nothing. Taking it off

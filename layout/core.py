@@ -40,9 +40,9 @@ def size(name):
     return SLICE[f"slice.{name}"]
 
 
-# met3 trunks of the left half; the right half of the slice is its mirror image. CLKE runs as twins on
-# both sides, so that each latch sees the same neighbours. FN and LP keep their trunks short and apart:
-# they only span the rows either side of the well edge, and S1 has no trunk at all.
+# Trunks of the left half, in met3 except CLKE; the right half of the slice is its mirror image. CLKE
+# runs as met4 twins on both sides, so that each latch sees the same neighbours. LP's trunk only spans
+# the rows either side of the well edge, FN's ends at the input pair, and S1 has no trunk at all.
 SLICE_TRUNKS = {"IP": -6.0, "Q": -6.83, "BP": -5.3, "FN": -3.7, "LP": -2.3, "CLKE": -0.9, "CLKB": 0.0}
 OTHER_SIDE = {"IP": "IN", "Q": "QB", "FN": "FP", "LP": "LN", "BP": "BN"}
 OTHER_SIDE.update({right: left for left, right in OTHER_SIDE.items()})
