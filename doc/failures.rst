@@ -429,6 +429,17 @@ own wiring on 15 slices delays the edge by 26 ps, and the F nodes have only just
 when the swing arrives, about 280 ps after CLKE rises. The swing case needs an earlier edge from
 the adjuster and a faster CLKB (a wider clock inverter is a netlist change), and stays pending.
 
+Both were then tried together on the extracted resolve deck at ss_cold, run by hand with ngspice
+outside signoff, the clock inverter's NMOS widened from 1 to 3 um in the extracted slice netlist:
+
+1. Clock NMOS 3 um, DELAY 4 (edge 1.20 ns after CLK falls): 0 of 12, settle 0.99 ns.
+2. Clock NMOS 3 um, DELAY 3 (edge 1.09 ns): 0 of 12, settle 0.99 ns.
+3. DELAY 3 alone (edge 1.08 ns): 0 of 12, settle 1.03 ns.
+
+Even 170 ps between the edge and the swing is not enough for the drawn slice at ss_cold, because
+its F nodes rise slowly on the 2 um first tail, which the offset needs (see the next note). The
+row stays pending at ss_cold with DELAY 4, which the ramp holds at every corner.
+
 Mismatch samples lost to the slice's own offset
 -----------------------------------------------
 
