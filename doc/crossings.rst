@@ -3,10 +3,11 @@ Crossings
 
 Each block's shortest bench (th, the nominal thresholds, resolve and duty) was run once at each
 crossing of the specification's supply, temperature and process ranges, with every row of
-signoff/jarf.toml judged there as at a corner. The status column says whether a figure comes
-from the schematic or from the extracted layout of the drawn core. This file is written by
+signoff/jarf.toml judged there as at a corner. The slice and the adjuster are simulated as their
+extracted layouts in every run and the front end as schematics, and signoff's status column calls
+such a mixed run "on the schematic". This file is written by
 ``make crossings`` (measure/crossings.py) from the tables that ``signoff sim`` left in
-build/crossings, on commit 7ea7c86.
+build/crossings, on commit 4d43fe0.
 
 ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
 ---------------------------------------------------------
@@ -23,12 +24,12 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 51.683 dB
+     - 52.077 dB
      - ss_hot
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.7765 ns
+     - 1.1562 ns
      - ss_hot
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -38,27 +39,27 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 53.207 %
+     - 52.171 %
      - ss_hot
      - missed on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 64.6 %
+     - 62.1 %
      - ss_hot
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.883 %
+     - 1.9158 %
      - ss_hot
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 1.2249 %
+     - 0.16109 %
      - ss_hot
      - met on the schematic
    * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
      - at most 1.98 V
-     - 1.7609 V
+     - 1.762 V
      - ss_hot vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
@@ -68,9 +69,9 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - met on the schematic
    * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
      - at least 0 ns
-     - 0.00073774 ns
+     - -0.047993 ns
      - ss_hot
-     - met on the schematic
+     - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
      - at least 1
      - 0
@@ -78,7 +79,7 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - missed on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.27477 ns
+     - 0.36598 ns
      - ss_hot
      - met on the schematic
 
@@ -97,12 +98,12 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 54.749 dB
+     - 53.841 dB
      - ff_hot_low
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.55567 ns
+     - 0.92202 ns
      - ff_hot_low
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -112,27 +113,27 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 52.852 %
+     - 51.669 %
      - ff_hot_low
-     - missed on the schematic
+     - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 63.305 %
+     - 60.776 %
      - ff_hot_low
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.5676 %
+     - 1.5689 %
      - ff_hot_low
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 1.3039 %
+     - 0.3471 %
      - ff_hot_low
      - met on the schematic
    * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
      - at most 1.98 V
-     - 1.6745 V
+     - 1.6736 V
      - ff_hot_low vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
@@ -142,7 +143,7 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
      - at least 0 ns
-     - -0.26891 ns
+     - -0.27218 ns
      - ff_hot_low
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -152,7 +153,7 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.41576 ns
+     - 0.40338 ns
      - ff_hot_low
      - met on the schematic
 
@@ -171,12 +172,12 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 58.227 dB
+     - 56.762 dB
      - ff_cold_high
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.54214 ns
+     - 0.63668 ns
      - ff_cold_high
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -186,27 +187,27 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 51.697 %
+     - 49.395 %
      - ff_cold_high
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 65.268 %
+     - 62.393 %
      - ff_cold_high
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.9952 %
+     - 1.9615 %
      - ff_cold_high
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 1.833 %
+     - 1.54 %
      - ff_cold_high
      - met on the schematic
    * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
      - at most 1.98 V
-     - 1.6511 V
+     - 1.6521 V
      - ff_cold_high vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
@@ -216,7 +217,7 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
      - at least 0 ns
-     - -0.12486 ns
+     - -0.11712 ns
      - ff_cold_high
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -226,7 +227,7 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.35062 ns
+     - 0.33923 ns
      - ff_cold_high
      - met on the schematic
 
@@ -245,12 +246,12 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 50.956 dB
+     - 51.233 dB
      - ss_passives_low
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.90782 ns
+     - 1.0291 ns
      - ss_passives_low
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -260,27 +261,27 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 51.159 %
+     - 50.532 %
      - ss_passives_low
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 62.837 %
+     - 60.433 %
      - ss_passives_low
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.7782 %
+     - 1.843 %
      - ss_passives_low
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 1.4062 %
+     - 0.14823 %
      - ss_passives_low
      - met on the schematic
    * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
      - at most 1.98 V
-     - 1.6794 V
+     - 1.6829 V
      - ss_passives_low vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
@@ -290,7 +291,7 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
      - at least 0 ns
-     - -0.02892 ns
+     - -0.086035 ns
      - ss_passives_low
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -300,7 +301,7 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - missed on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.36811 ns
+     - 0.45191 ns
      - ss_passives_low
      - met on the schematic
 
@@ -319,12 +320,12 @@ ff_passives_high: fast, 1.98 V, 85 C, resistors and capacitors high
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 51.912 dB
+     - 52.898 dB
      - ff_passives_high
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.45158 ns
+     - 0.74655 ns
      - ff_passives_high
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -334,37 +335,37 @@ ff_passives_high: fast, 1.98 V, 85 C, resistors and capacitors high
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 52.516 %
+     - 49.572 %
      - ff_passives_high
-     - missed on the schematic
+     - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 70.328 %
+     - 66.797 %
      - ff_passives_high
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 2.6898 %
+     - 2.6292 %
      - ff_passives_high
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 2.4204 %
+     - 1.9992 %
      - ff_passives_high
      - met on the schematic
    * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
      - at most 1.98 V
-     - 1.7586 V
+     - 1.76 V
      - ff_passives_high vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
      - at most 0.1 LSB
-     - 0.1148 LSB
+     - 0.1498 LSB
      - ff_passives_high
      - missed on the schematic
    * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
      - at least 0 ns
-     - -0.1471 ns
+     - -0.15913 ns
      - ff_passives_high
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -374,6 +375,6 @@ ff_passives_high: fast, 1.98 V, 85 C, resistors and capacitors high
      - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.34349 ns
+     - 0.37754 ns
      - ff_passives_high
      - met on the schematic
