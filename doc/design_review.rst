@@ -139,7 +139,8 @@ Review of the first cut
 -----------------------
 
 The first cut's measured figures were read against the plan once more. DR10 to DR14 are the
-faults found there, and RV1 to RV9 the repairs that followed, each with the run that covers it.
+faults found there, DR15 one that the mismatch runs found later, and RV1 to RV9 the repairs that
+followed, each with the run that covers it.
 Figures are from ``signoff sim`` runs on the schematic unless a row says otherwise.
 
 .. list-table::
@@ -180,10 +181,12 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - The ramp and sine run the synthesised encoder in Icarus through ``d_cosim`` (DR8's step),
        and power keeps it on transistors. The ramp at tt then took 7.5 minutes, where it took
        12.9 on transistors.
-     - CI's own timing: ``.ci/run`` on a clean clone of f5d15a8 on 8 cores took 66 minutes and
-       389 CPU minutes, core.toml about 7 of them and the planted th fault 13.5, while a crossings
-       run shared the cores for its first 25 minutes. With the extracted core in every bench, CI
-       is well over its 30-minute aim.
+     - CI's own timing: ``.ci/run`` on a clean clone of a347b98 on 8 cores took 95 minutes and
+       442 CPU minutes (user time), while a crossings run shared the cores for its first 64 minutes
+       and a niced 300-sample thresholds run for all of it. core.toml's benches took 10.6 minutes,
+       jarf.toml's rows 69.5 and its planted th fault 14.4. The 30 linearity samples on the
+       extracted slices are the largest share. An earlier run on f5d15a8 took 66 minutes and 389
+       CPU minutes. With the extracted core in every bench, CI is well over its 30-minute aim.
    * - DR15
      - blocks a row
      - The double-tail slice had an offset of 141 mV sigma at its own input (sixteen mismatch
@@ -193,7 +196,8 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - The latch pair is standard-Vt 4/0.5, the holders 6 um and both tails smaller, which brings
        it to 7.3 mV sigma at the slice input (doc/failures.rst, "Mismatch samples lost to the
        slice's own offset").
-     - ``thresholds`` with 30 samples in CI (row ``linearity_yield``), ``make yield300``.
+     - ``thresholds`` with 30 samples in CI on the extracted slices (row ``linearity_yield``, 30
+       of 30 on a347b98, worst DNL 0.389 LSB, worst INL 0.405 LSB), ``make yield300``.
    * - RV1
      - blocks a row
      - Covers DR10 and DR11. The evaluation margin came from a table of planned settling times.

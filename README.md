@@ -19,7 +19,7 @@ IBIAS ─► bias ─► VBN, VBP (every block, the adjuster's starved stages to
 
 ## Results
 
-Every figure below was made by `signoff run` in `.ci/run` on a clean clone of commit f5d15a8. The
+Every figure below was made by `signoff run` in `.ci/run` on a clean clone of commit a347b98. The
 front end (th, ladder, preamp_array, bias) is simulated as hand-written schematics with junction
 areas and estimated wire loads. The slice and the adjuster are simulated as their drawn layouts,
 extracted with capacitance, in every bench that holds them, so those figures are marked
@@ -30,28 +30,27 @@ extracted with capacitance, in every bench that holds them, so those figures are
 | Distinct codes on the interleaved ramp, worse half | at least 16 | 16 | 16 | 16 | core extracted | met |
 | Code reversals on the ramp, worse half | at most 0 | 0 | 0 | 0 | core extracted | met |
 | SNDR, whole circuit, 64-sample record at 193.75 MHz | at least 22 dB at tt | 25.36 dB | | | core extracted | met |
-| Power, every supply, reference and the bias current | at most 40 mW at tt | 36.36 mW | | | core extracted | met |
-| Track-and-hold SNDR, clocked and loaded as in the converter | at least 38 dB | 56.4 dB | 54.4 dB | 53.2 dB | core extracted | met |
-| Linearity yield, 30 mismatch samples at 1.62 V | at least 0.9 at tt | not measured | | | core extracted | pending |
-| First latch within 10% of the rails, 10 mV overdrive | at most 1.3 ns at ss_cold | 0.564 ns | 0.916 ns | 0.454 ns | core extracted | met |
+| Power, every supply, reference and the bias current | at most 40 mW at tt | 36.41 mW | | | core extracted | met |
+| Track-and-hold SNDR, clocked and loaded as in the converter | at least 38 dB | 56.5 dB | 54.5 dB | 52.8 dB | core extracted | met |
+| Linearity yield, 30 mismatch samples at 1.62 V | at least 0.9 at tt | 1 (30 of 30) | | | core extracted | met |
+| First latch within 10% of the rails, 10 mV overdrive | at most 1.3 ns at ss_cold | 0.833 ns | 1.029 ns | 0.745 ns | core extracted | met |
 | Second latch holds the right decision, +10 and -10 mV | 1 at ss_cold | 1 | 1 | 1 | core extracted | met |
-| Duty at DUTY 0 | at most 52% | 51.16% | 51.03% | 50.43% | extracted | met |
-| Duty at DUTY 7 | at least 58% | 63.10% | 63.80% | 62.98% | extracted | met |
-| Largest duty step | at most 3% | 1.97% | 2.36% | 1.88% | extracted | met |
-| Smallest duty step | at least 0 | 0.51% | 0.19% | 1.41% | extracted | met |
-| CLKD rise inside the reset phase, worst DUTY code (own row) | at least 0.2 ns | 0.442 ns | 0.294 ns | 0.351 ns | extracted | met |
+| Duty at DUTY 0 | at most 52% | 50.63% | 50.59% | 49.94% | extracted | met |
+| Duty at DUTY 7 | at least 58% | 62.66% | 63.25% | 62.51% | extracted | met |
+| Largest duty step | at most 3% | 2.00% | 2.33% | 1.88% | extracted | met |
+| Smallest duty step | at least 0 | 0.52% | 0.21% | 1.42% | extracted | met |
+| CLKD rise inside the reset phase, worst DUTY code (own row) | at least 0.2 ns | 0.435 ns | 0.323 ns | 0.347 ns | extracted | met |
 | Decision kept when the input swings away as the hold ends (own row) | 1 | 1 | 0 | 1 | extracted | pending at ss_cold |
-| Evaluation edge inside the measured window (own row) | at least 0 ns | -0.195 ns | 0.023 ns | -0.221 ns | core extracted | pending |
-| Worst DNL of the nominal clocked thresholds (own row) | at most 0.1 LSB | 0.036 LSB | 0.031 LSB | 0.053 LSB | core extracted | met |
-| Largest voltage across a thin oxide at 1.98 V (own row) | at most 1.98 V | 1.712 V | 1.780 V | 1.674 V | core extracted | met |
-| Stage-1 time constant, mean of 30 samples at 1.62 V (own row) | at most 100 ps at tt | not measured in CI | | | core extracted | pending, 167 ps on the schematic |
+| Evaluation edge inside the measured window (own row) | at least 0 ns | -0.183 ns | 0.008 ns | -0.226 ns | core extracted | pending |
+| Worst DNL of the nominal clocked thresholds (own row) | at most 0.1 LSB | 0.037 LSB | 0.025 LSB | 0.048 LSB | core extracted | met |
+| Largest voltage across a thin oxide at 1.98 V (own row) | at most 1.98 V | 1.724 V | 1.768 V | 1.674 V | core extracted | met |
+| Stage-1 time constant, mean of 30 samples at 1.62 V (own row) | at most 100 ps at tt | 171.4 ps | | | core extracted | pending |
 | SNDR from the model at the worst corner, model agreement, DUTY gain | | | | | | model not built |
 | Encoder bench, reset test, setup and hold slack, routing | | | | | | not built |
 
-The oxide row runs the th bench at 1.98 V at every corner. The stage-1 time
-constant comes from the same samples as the linearity yield, so it has no CI figure either; 166.8 ps
-(163.6 to 172 ps) is the mean of a 30-sample `signoff sim` run on the schematic slices, in which all
-30 samples met the linearity limits (worst DNL 0.373 LSB, worst INL 0.406 LSB).
+The oxide row runs the th bench at 1.98 V at every corner. In the 30 linearity samples the worst
+DNL was 0.389 LSB and the worst INL 0.405 LSB, the slices added 1.8 mV rms at the input, and the
+stage-1 time constant ranged from 166.8 to 177.0 ps.
 
 The power bench (tt, whole circuit converting the full-scale sine, averaged over 16 cycles after
 40 ns) gives each block's share:
@@ -62,37 +61,40 @@ The power bench (tt, whole circuit converting the full-scale sine, averaged over
 | ladder and its replica followers | 2.29 |
 | preamp stage 1 | 12.64 |
 | preamp stage 2 | 8.31 |
-| slices (extracted) | 3.21 |
-| adjuster (extracted) | 2.99 |
+| slices (extracted) | 3.37 |
+| adjuster (extracted) | 2.88 |
 | encoder (kit cells on transistors) | 0.34 |
 | bias, with the IBIAS pin | 0.44 |
-| total | 36.36 |
+| total | 36.41 |
 
 A few more figures from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Evaluation edge after CLK falls (th) | 0.986 ns | 1.215 ns | 0.890 ns |
-| Stage-2 outputs within 0.1 LSB after CLK falls (th) | 1.181 ns | 1.192 ns | 1.110 ns |
-| Worst stage-2 error at the edge, input-referred (th) | 0.62 LSB | 0.06 LSB | 1.07 LSB |
+| Evaluation edge after CLK falls (th) | 0.968 ns | 1.190 ns | 0.874 ns |
+| Stage-2 outputs within 0.1 LSB after CLK falls (th) | 1.151 ns | 1.182 ns | 1.100 ns |
+| Worst stage-2 error at the edge, input-referred (th) | 0.56 LSB | 0.09 LSB | 0.79 LSB |
 | Track-and-hold noise, estimate from .noise (th) | 260 uV | 237 uV | 294 uV |
 | Ideal 4-bit quantiser on the sine's 64 samples | 25.27 dB | | |
 
 The track-and-hold noise is an estimate from `.noise` in track, printed by the th bench apart from
 its transient SNDR, since ngspice's devices are silent in a transient. The drawn slice is 512.6 um2
-and the drawn adjuster 15384 um2 (`signoff run signoff/core.toml`, which ends SIGNOFF PASS with
-`duty_step` at 2.00, 2.33 and 1.88% and `resolve_settle` at 1.029 ns at ss_cold on the extracted
-cells of the resized slice).
+and the drawn adjuster 15384 um2. In the same CI run `signoff run signoff/core.toml` ended SIGNOFF
+PASS, with `duty_step` at 2.00, 2.33 and 1.88% and `resolve_settle` at 1.029 ns at ss_cold on the
+extracted cells.
 
-`make yield300`, the 300-sample linearity run, has not been run yet. `doc/crossings.rst` holds the
-crossings run, made on commit 7ea7c86, before chain B lost its fixed unit, so its duty rows predate
-that change.
+YIELD300_PLACEHOLDER
+
+`doc/crossings.rst` holds the crossings run (`make crossings` on commit 4d43fe0, the same circuits
+and layout as the CI run). Beyond the evaluation window, which misses at every crossing as at the
+corners, it finds `duty_lowest` at 52.17% at slow, 85 C and 1.62 V, `nominal_dnl` at 0.150 LSB at
+fast, 1.98 V, 85 C with the passives high, and the swing case lost at both slow crossings. These
+are listed in `signoff/pending` and not mended yet.
 
 Open rows and parts are listed in `signoff/pending`, which CI prints. The last line of
 `signoff run` is the verdict: only SIGNOFF PASS is signed off. In that run `signoff/core.toml`
-ended SIGNOFF PASS. `signoff/jarf.toml` ended SIGNOFF FAIL, because the linearity yield could not be
-measured on the drawn slices and was not on the pending list yet. It is listed now, with every
-other item that failed there.
+ended SIGNOFF PASS and `signoff/jarf.toml` ended SIGNOFF OPEN: every item that failed there is on the
+pending list.
 
 ## Ports
 
@@ -109,8 +111,8 @@ other item that failed there.
 | DCLK | output | CMOS | CLKD inverted, rises half a period after D changes |
 
 The working codes are DUTY = 3 and DELAY = 4 (`bench/codes.sp`), held at every corner. DUTY 3 is
-the code nearest 56% at tt. With the drawn core, DELAY 4 puts the evaluation edge 0.99 ns after CLK
-falls at tt, 1.21 ns at ss_cold and 0.89 ns at ff_hot. The plan asked for the code nearest the centre
+the code nearest 56% at tt. With the drawn core, DELAY 4 puts the evaluation edge 0.96 ns after CLK
+falls at tt, 1.18 ns at ss_cold and 0.87 ns at ff_hot (duty bench). The plan asked for the code nearest the centre
 of the measured evaluation window at tt, but that window is empty (the stage-2 outputs settle only
 1.1 to 1.2 ns after CLK falls), and a later code would put the ss_cold edge past the end of the hold.
 On the schematic DELAY 4 was the latest code at which a slice kept its decision when its input swung
@@ -128,8 +130,11 @@ DUTY unit stays between 48 and 52 ps over the corners. CLKD samples the slices' 
 the middle of their reset phase, and DCLK is CLKD inverted.
 
 The slice is a double-tail comparator. Its input pair charges two integrating nodes while CLKE is
-high, and once both pass VDD - Vtp (about 150 ps after CLKE rises) the latch has taken its
-decision and no longer sees the input. A NOR set-reset latch, buffered from the first latch by two
+high, and once both pass VDD - Vtp the latch has taken its decision and no longer sees the input.
+On the schematic that takes about 150 ps at ss_cold, and on the drawn slice more than 280 ps,
+which is why the swing case is lost there. The latch pair is standard-Vt at 4/0.5 um and its tail
+is a sixth of the holders, so the latch waits for the integrating nodes, and the slice's offset is
+about 7 mV sigma at its own input, or 1.8 mV rms at the converter's. A NOR set-reset latch, buffered from the first latch by two
 equal inverters, holds the decision through the reset phase.
 
 The preamp array has 15 two-pair stage-1 preamps with a scaled dummy at each end of its averaging
@@ -192,8 +197,8 @@ runs `make test` and then `signoff run` on every configuration in `signoff/`, an
 
 Two runs are too long for CI and are made by hand. `make crossings` runs each block's shortest bench
 at the crossings of the supply, temperature and process ranges and writes `doc/crossings.rst`.
-`make yield300` runs the thresholds bench with 300 mismatch samples at tt and 1.62 V. It takes about
-840 CPU minutes and has not been run yet.
+`make yield300` runs the thresholds bench with 300 mismatch samples at tt and 1.62 V on the
+schematic, as the specification sets the linearity row. It takes about 900 CPU minutes.
 
 ## Layout of the repository
 
