@@ -466,3 +466,18 @@ schematic (resolve bench), against 0.38 ns before, and the swing case still hold
 A four-sample thresholds run on the schematic at tt and 1.62 V passed every sample, with the
 slices adding 1.3 to 2.7 mV rms at the input.
 
+
+Misses at the crossings (open)
+------------------------------
+
+The crossings run on the resized slice (commit 4d43fe0, doc/crossings.rst) misses two rows that
+hold at the three corners. At slow, 85 C and 1.62 V with the passives high, the code-0 duty is
+52.17% against 52%, while the corners give 49.9 to 50.6%. The DELAY code moves it little there
+(52.25% at DELAY 0, 50.20% at DELAY 7), so it comes from the two chains' own edges, A's rise on
+PMOS current and B's fall on NMOS current, which stretch apart in the slow, hot corner. At fast,
+1.98 V and 85 C with the passives high, the nominal DNL is 0.150 LSB against 0.1 LSB, because the
+end thresholds sit outward (-360.5 and +362.3 mV, about 57 mV from their neighbours against 50.5
+mV in the middle). The end dummies scale their input by a ratio of like resistors, but the
+network's pull on the end preamps also depends on the preamps' own gm, which is highest there.
+Neither has been mended, and both are listed in signoff/pending. The causes above are read from
+the crossings' printed figures, and no deck was run to confirm them.
