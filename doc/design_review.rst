@@ -44,7 +44,9 @@ second reading of the plan and the specification, in which nothing was simulated
        same low-threshold PMOS switch as chains A and B, so a rising node waits on its input no
        longer than a falling one.
      - ``duty`` prints ``code0_delay0_pct``, ``code0_working_pct`` and ``code0_delay7_pct`` at
-       every corner: 49.8% to 51.6% over the three corners and the three crossings above.
+       every corner: 49.8% to 51.6% over the three corners and the three crossings above, on the
+       schematic. On the extracted core the crossings run on 4d43fe0 gives 50.2 to 52.25% at slow,
+       85 C and 1.62 V, where ``duty_lowest`` misses (signoff/pending).
    * - DR4
      - cuts margin to zero
      - Sampling the thermometer on CLKE rising races the next decision.
