@@ -83,7 +83,10 @@ and the drawn adjuster 15384 um2. In the same CI run `signoff run signoff/core.t
 PASS, with `duty_step` at 2.00, 2.33 and 1.88% and `resolve_settle` at 1.029 ns at ss_cold on the
 extracted cells.
 
-YIELD300_PLACEHOLDER
+`make yield300` was started on commit 54f56ff, whose slice differs from the CI run's only in
+comments, and was stopped after 211 of its 300 samples for lack of time, so it gives no yield
+yet. All 211 samples met the linearity limits, with a worst DNL of 0.436 LSB and a worst INL of
+0.396 LSB, counted from each sample's printed figures in build/yield300.
 
 `doc/crossings.rst` holds the crossings run (`make crossings` on commit 4d43fe0, the same circuits
 and layout as the CI run). Beyond the evaluation window, which misses at every crossing as at the
