@@ -137,9 +137,8 @@ class Mos:
     columns: list
     right: float
     bars: list = field(default_factory=list)
-    column_span: tuple = (0, 0)  # met1 of every column, bottom and top
+    column_span: tuple = (0, 0)  # met1 of every column (li when bare), bottom and top
     bare: bool = False  # columns in li only, met1 just where a via lands
-    li_span: tuple = (0, 0)
     contacts: dict = field(default_factory=dict)  # bare columns: y of each mcon placed so far
 
     @property
@@ -190,7 +189,6 @@ def mos(sheet, x, y, w, l, fingers, bars, between=BETWEEN, bare=False):
         if li_high - li_low < 0.36:
             li_low, li_high = (li_low + li_high) / 2 - 0.18, (li_low + li_high) / 2 + 0.18
         sheet.rect("li", column - 0.085, li_low, column + 0.085, li_high)
-        device.li_span = (li_low, li_high)
         if bare:
             device.column_span = (li_low, li_high)
             continue
@@ -208,7 +206,6 @@ def column_to(sheet, device, index, y):
     low, high = device.column_span
     x = device.columns[index]
     if device.bare:
-        low, high = device.li_span
         contact = min(max(y, low + 0.085), high - 0.085)
         placed = device.contacts.setdefault(index, [])
         near = [other for other in placed if abs(other - contact) < 0.4]
