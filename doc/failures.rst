@@ -467,17 +467,37 @@ A four-sample thresholds run on the schematic at tt and 1.62 V passed every samp
 slices adding 1.3 to 2.7 mV rms at the input.
 
 
-Misses at the crossings (open)
-------------------------------
+Code-0 duty at slow, 85 C and 1.62 V
+------------------------------------
 
-The crossings run on the resized slice (commit 4d43fe0, doc/crossings.rst) misses two rows that
-hold at the three corners. At slow, 85 C and 1.62 V with the passives high, the code-0 duty is
-52.17% against 52%, while the corners give 49.9 to 50.6%. The DELAY code moves it little there
-(52.25% at DELAY 0, 50.20% at DELAY 7), so it comes from the two chains' own edges, A's rise on
-PMOS current and B's fall on NMOS current, which stretch apart in the slow, hot corner. At fast,
-1.98 V and 85 C with the passives high, the nominal DNL is 0.150 LSB against 0.1 LSB, because the
-end thresholds sit outward (-360.5 and +362.3 mV, about 57 mV from their neighbours against 50.5
-mV in the middle). The end dummies scale their input by a ratio of like resistors, but the
-network's pull on the end preamps also depends on the preamps' own gm, which is highest there.
-Neither has been mended, and both are listed in signoff/pending. The causes above are read from
-the crossings' printed figures, and no deck was run to confirm them.
+The crossings run on the resized slice (commit 4d43fe0, doc/crossings.rst) gave a code-0 duty of
+52.17% against 52% at slow, 85 C and 1.62 V with the passives high, while the corners gave 49.9
+to 50.6%. Its DUTY steps were uneven: code 0 to 1 moved 0.16% and the later steps 1.2 to 1.9%.
+The first step was 0.16 to 0.35% at every corner and crossing at 1.62 V, 0.52% at tt and 1.4 to
+2.0% at 1.98 V. Chain A falls with twice its
+rising current but also carries the fixed unit, so its fall came late enough to set part of the
+CLKE falling edge at the lowest codes. Chain A now falls on 60 starving units (3 mA) in place of
+40. On the extracted adjuster (duty bench, run outside CI) that crossing gives a code-0 duty of
+51.71% and a code-1 duty of 52.06%, 0.46% and 0.27% lower than before, while codes 2 to 7 moved
+by 0.11% or less. The first step is 0.35% there, so B's fall still runs soft at code 0. The
+code-0 duty is 50.16% and 50.14% at tt and ss_cold, where the first step grew from 0.52 to 0.90%
+and from 0.21 to 0.45%. The drawn adjuster grows from 15384 to 16327
+um2 with the longer starving rows.
+
+The same duty runs showed that DUTY 4 (56.83% at tt), not DUTY 3 (54.85%), is the code nearest
+56%, and it already was in the CI run on a347b98 (56.70% against 54.74%): bench/codes.sp still
+named DUTY 3 from the first cut, where DUTY 3 gave 55.2%. The working code is now DUTY 4.
+
+Nominal DNL at fast, 1.98 V and 85 C with the passives high (open)
+-------------------------------------------------------------------
+
+At fast, 1.98 V and 85 C with the passives high, the nominal DNL is 0.150 LSB against 0.1 LSB,
+because the end thresholds sit outward (-360.5 and +362.3 mV, about 57 mV from their neighbours
+against 50.5 mV in the middle). The spacing between the first two thresholds follows the
+passives at every crossing: 57.0 and 53.1 mV with them high, 48.7, 51.1 and 47.5 mV with them low
+(doc/crossings.rst, commit 4d43fe0). The end dummies scale their input by a ratio of like
+resistors, so the ratio itself tracks, and the pull of the dummies must then change with the
+stage-1 gain, which rises with the load resistors. This is read from the crossings' printed
+figures; no deck has been run to confirm it, and the front end has not been changed for it,
+because every change there would void the 300-sample linearity run. It is listed in
+signoff/pending.

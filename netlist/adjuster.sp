@@ -39,10 +39,12 @@ XL22C D2 DELAY2 VSS adjuster_unit
 XL22D D2 DELAY2 VSS adjuster_unit
 
 * chain A, sets the CLKE rising edge
-* The two chains are one cell with the starving counts swapped. A falls with twice its rising
-* current and B rises with twice its falling current, so A always falls before B, and at DUTY 7
-* and ss_cold B still gets within 70 mV of VDD before it falls. Each chain's timed edge runs on 1 mA.
-XSA D2 A VBNL VBPL VDD VSS adjuster_starve mn=40 mp=20 ms=4 wp=4
+* The two chains are one cell with the starving counts swapped, and B rises with twice its falling
+* current, so at DUTY 7 and ss_cold B still gets within 70 mV of VDD before it falls. A falls with
+* three times its rising current. At twice, with its fixed unit, A's fall still set part of the
+* code-0 edge at slow, 85 C and 1.62 V with the passives high: the code-0 duty was 52.17% there
+* on the extracted adjuster, and is 51.71% at three times. Each chain's timed edge runs on 1 mA.
+XSA D2 A VBNL VBPL VDD VSS adjuster_starve mn=60 mp=20 ms=4 wp=4 $ 3 mA fall, code-0 duty below 52%
 
 * Fixed units keep the code-0 edge on the current-limited ramp. With no fixed load the chain
 * node followed the switch turn-on and the first DUTY steps came out at a third of the rest.

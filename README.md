@@ -113,7 +113,7 @@ pending list.
 | D[3:0] | output | CMOS | Gray code, captured on DCLK rising |
 | DCLK | output | CMOS | CLKD inverted, rises half a period after D changes |
 
-The working codes are DUTY = 3 and DELAY = 4 (`bench/codes.sp`), held at every corner. DUTY 3 is
+The working codes are DUTY = 4 and DELAY = 4 (`bench/codes.sp`), held at every corner. DUTY 4 is
 the code nearest 56% at tt. With the drawn core, DELAY 4 puts the evaluation edge 0.96 ns after CLK
 falls at tt, 1.18 ns at ss_cold and 0.87 ns at ff_hot (duty bench). The plan asked for the code nearest the centre
 of the measured evaluation window at tt, but that window is empty (the stage-2 outputs settle only
