@@ -183,12 +183,13 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - The ramp and sine run the synthesised encoder in Icarus through ``d_cosim`` (DR8's step),
        and power keeps it on transistors. The ramp at tt then took 7.5 minutes, where it took
        12.9 on transistors.
-     - CI's own timing: ``.ci/run`` on a clean clone of a347b98 on 8 cores took 95 minutes and
-       442 CPU minutes (user time), while a crossings run shared the cores for its first 64 minutes
-       and a niced 300-sample thresholds run for all of it. core.toml's benches took 10.6 minutes,
-       jarf.toml's rows 69.5 and its planted th fault 14.4. The 30 linearity samples on the
-       extracted slices are the largest share. An earlier run on f5d15a8 took 66 minutes and 389
-       CPU minutes. With the extracted core in every bench, CI is well over its 30-minute aim.
+     - CI's own timing: ``.ci/run`` on a clean clone of e82ba2e on 8 cores took 102.5 minutes
+       and 512 CPU minutes (user time), while a niced crossings run and a niced 300-sample
+       thresholds run shared the cores for all of it. core.toml's benches took 8.9 minutes,
+       jarf.toml's rows 75.5 and its planted th fault 17.8. The 30 linearity samples on the
+       extracted slices are the largest share. Earlier runs took 95 minutes and 442 CPU minutes
+       (a347b98, with the same two runs sharing) and 66 minutes and 389 CPU minutes (f5d15a8).
+       With the extracted core in every bench, CI is well over its 30-minute aim.
    * - DR15
      - blocks a row
      - The double-tail slice had an offset of 141 mV sigma at its own input (sixteen mismatch

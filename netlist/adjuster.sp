@@ -39,7 +39,7 @@ XL22C D2 DELAY2 VSS adjuster_unit
 XL22D D2 DELAY2 VSS adjuster_unit
 
 * chain A, sets the CLKE rising edge
-* The two chains are one cell with the starving counts swapped, and B rises with twice its falling
+* The two chains are one cell with their own starving counts. B rises with twice its falling
 * current, so at DUTY 7 and ss_cold B still gets within 70 mV of VDD before it falls. A falls with
 * three times its rising current. At twice, with its fixed unit, A's fall still set part of the
 * code-0 edge at slow, 85 C and 1.62 V with the passives high: the code-0 duty was 52.17% there

@@ -19,7 +19,7 @@ IBIAS ─► bias ─► VBN, VBP (every block, the adjuster's starved stages to
 
 ## Results
 
-Every figure below was made by `signoff run` in `.ci/run` on a clean clone of commit a347b98. The
+Every figure below was made by `signoff run` in `.ci/run` on a clean clone of commit e82ba2e. The
 front end (th, ladder, preamp_array, bias) is simulated as hand-written schematics with junction
 areas and estimated wire loads. The slice and the adjuster are simulated as their drawn layouts,
 extracted with capacitance, in every bench that holds them, so those figures are marked
@@ -30,20 +30,20 @@ extracted with capacitance, in every bench that holds them, so those figures are
 | Distinct codes on the interleaved ramp, worse half | at least 16 | 16 | 16 | 16 | core extracted | met |
 | Code reversals on the ramp, worse half | at most 0 | 0 | 0 | 0 | core extracted | met |
 | SNDR, whole circuit, 64-sample record at 193.75 MHz | at least 22 dB at tt | 25.36 dB | | | core extracted | met |
-| Power, every supply, reference and the bias current | at most 40 mW at tt | 36.41 mW | | | core extracted | met |
-| Track-and-hold SNDR, clocked and loaded as in the converter | at least 38 dB | 56.5 dB | 54.5 dB | 52.8 dB | core extracted | met |
+| Power, every supply, reference and the bias current | at most 40 mW at tt | 36.49 mW | | | core extracted | met |
+| Track-and-hold SNDR, clocked and loaded as in the converter | at least 38 dB | 56.2 dB | 54.5 dB | 53.2 dB | core extracted | met |
 | Linearity yield, 30 mismatch samples at 1.62 V | at least 0.9 at tt | 1 (30 of 30) | | | core extracted | met |
-| First latch within 10% of the rails, 10 mV overdrive | at most 1.3 ns at ss_cold | 0.833 ns | 1.029 ns | 0.745 ns | core extracted | met |
+| First latch within 10% of the rails, 10 mV overdrive | at most 1.3 ns at ss_cold | 0.829 ns | 1.026 ns | 0.748 ns | core extracted | met |
 | Second latch holds the right decision, +10 and -10 mV | 1 at ss_cold | 1 | 1 | 1 | core extracted | met |
-| Duty at DUTY 0 | at most 52% | 50.63% | 50.59% | 49.94% | extracted | met |
-| Duty at DUTY 7 | at least 58% | 62.66% | 63.25% | 62.51% | extracted | met |
-| Largest duty step | at most 3% | 2.00% | 2.33% | 1.88% | extracted | met |
-| Smallest duty step | at least 0 | 0.52% | 0.21% | 1.42% | extracted | met |
-| CLKD rise inside the reset phase, worst DUTY code (own row) | at least 0.2 ns | 0.435 ns | 0.323 ns | 0.347 ns | extracted | met |
+| Duty at DUTY 0 | at most 52% | 50.16% | 50.14% | 49.62% | extracted | met |
+| Duty at DUTY 7 | at least 58% | 62.79% | 63.40% | 62.61% | extracted | met |
+| Largest duty step | at most 3% | 2.01% | 2.32% | 1.94% | extracted | met |
+| Smallest duty step | at least 0 | 0.90% | 0.45% | 1.73% | extracted | met |
+| CLKD rise inside the reset phase, worst DUTY code (own row) | at least 0.2 ns | 0.435 ns | 0.319 ns | 0.346 ns | extracted | met |
 | Decision kept when the input swings away as the hold ends (own row) | 1 | 1 | 0 | 1 | extracted | pending at ss_cold |
-| Evaluation edge inside the measured window (own row) | at least 0 ns | -0.183 ns | 0.008 ns | -0.226 ns | core extracted | pending |
+| Evaluation edge inside the measured window (own row) | at least 0 ns | -0.176 ns | 0.017 ns | -0.228 ns | core extracted | pending |
 | Worst DNL of the nominal clocked thresholds (own row) | at most 0.1 LSB | 0.037 LSB | 0.025 LSB | 0.048 LSB | core extracted | met |
-| Largest voltage across a thin oxide at 1.98 V (own row) | at most 1.98 V | 1.724 V | 1.768 V | 1.674 V | core extracted | met |
+| Largest voltage across a thin oxide at 1.98 V (own row) | at most 1.98 V | 1.712 V | 1.778 V | 1.674 V | core extracted | met |
 | Stage-1 time constant, mean of 30 samples at 1.62 V (own row) | at most 100 ps at tt | 171.4 ps | | | core extracted | pending |
 | SNDR from the model at the worst corner, model agreement, DUTY gain | | | | | | model not built |
 | Encoder bench, reset test, setup and hold slack, routing | | | | | | not built |
@@ -62,25 +62,25 @@ The power bench (tt, whole circuit converting the full-scale sine, averaged over
 | preamp stage 1 | 12.64 |
 | preamp stage 2 | 8.31 |
 | slices (extracted) | 3.37 |
-| adjuster (extracted) | 2.88 |
+| adjuster (extracted) | 2.95 |
 | encoder (kit cells on transistors) | 0.34 |
 | bias, with the IBIAS pin | 0.44 |
-| total | 36.41 |
+| total | 36.49 |
 
 A few more figures from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Evaluation edge after CLK falls (th) | 0.968 ns | 1.190 ns | 0.874 ns |
-| Stage-2 outputs within 0.1 LSB after CLK falls (th) | 1.151 ns | 1.182 ns | 1.100 ns |
-| Worst stage-2 error at the edge, input-referred (th) | 0.56 LSB | 0.09 LSB | 0.79 LSB |
+| Evaluation edge after CLK falls (th) | 0.975 ns | 1.200 ns | 0.882 ns |
+| Stage-2 outputs within 0.1 LSB after CLK falls (th) | 1.151 ns | 1.182 ns | 1.110 ns |
+| Worst stage-2 error at the edge, input-referred (th) | 0.57 LSB | 0.08 LSB | 0.82 LSB |
 | Track-and-hold noise, estimate from .noise (th) | 260 uV | 237 uV | 294 uV |
 | Ideal 4-bit quantiser on the sine's 64 samples | 25.27 dB | | |
 
 The track-and-hold noise is an estimate from `.noise` in track, printed by the th bench apart from
 its transient SNDR, since ngspice's devices are silent in a transient. The drawn slice is 512.6 um2
-and the drawn adjuster 15384 um2. In the same CI run `signoff run signoff/core.toml` ended SIGNOFF
-PASS, with `duty_step` at 2.00, 2.33 and 1.88% and `resolve_settle` at 1.029 ns at ss_cold on the
+and the drawn adjuster 16327 um2. In the same CI run `signoff run signoff/core.toml` ended SIGNOFF
+PASS, with `duty_step` at 2.01, 2.32 and 1.94% and `resolve_settle` at 1.026 ns at ss_cold on the
 extracted cells.
 
 `make yield300` was started on commit 54f56ff, whose slice differs from the CI run's only in
