@@ -7,7 +7,7 @@ signoff/jarf.toml judged there as at a corner. The slice and the adjuster are si
 extracted layouts in every run and the front end as schematics, and signoff's status column calls
 such a mixed run "on the schematic". This file is written by
 ``make crossings`` (measure/crossings.py) from the tables that ``signoff sim`` left in
-build/crossings, on commit 4d43fe0.
+build/crossings, on commit e82ba2e.
 
 ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
 ---------------------------------------------------------
@@ -24,12 +24,12 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 52.077 dB
+     - 51.848 dB
      - ss_hot
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 1.1562 ns
+     - 1.1545 ns
      - ss_hot
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -39,27 +39,27 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 52.171 %
+     - 51.714 %
      - ss_hot
-     - missed on the schematic
+     - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 62.1 %
+     - 62.231 %
      - ss_hot
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.9158 %
+     - 1.9242 %
      - ss_hot
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 0.16109 %
+     - 0.34518 %
      - ss_hot
      - met on the schematic
    * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
      - at most 1.98 V
-     - 1.762 V
+     - 1.7617 V
      - ss_hot vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
@@ -69,7 +69,7 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - met on the schematic
    * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
      - at least 0 ns
-     - -0.047993 ns
+     - -0.039936 ns
      - ss_hot
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -79,7 +79,7 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - missed on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.36598 ns
+     - 0.36226 ns
      - ss_hot
      - met on the schematic
 
@@ -98,12 +98,12 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 53.841 dB
+     - 54.607 dB
      - ff_hot_low
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.92202 ns
+     - 0.9231 ns
      - ff_hot_low
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -113,27 +113,27 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 51.669 %
+     - 51.236 %
      - ff_hot_low
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 60.776 %
+     - 60.897 %
      - ff_hot_low
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.5689 %
+     - 1.5748 %
      - ff_hot_low
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 0.3471 %
+     - 0.60726 %
      - ff_hot_low
      - met on the schematic
    * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
      - at most 1.98 V
-     - 1.6736 V
+     - 1.674 V
      - ff_hot_low vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
@@ -143,7 +143,7 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
      - at least 0 ns
-     - -0.27218 ns
+     - -0.26561 ns
      - ff_hot_low
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -153,7 +153,7 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.40338 ns
+     - 0.40333 ns
      - ff_hot_low
      - met on the schematic
 
@@ -172,12 +172,12 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 56.762 dB
+     - 57.316 dB
      - ff_cold_high
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.63668 ns
+     - 0.63806 ns
      - ff_cold_high
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -187,27 +187,27 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 49.395 %
+     - 49.13 %
      - ff_cold_high
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 62.393 %
+     - 62.537 %
      - ff_cold_high
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.9615 %
+     - 1.9905 %
      - ff_cold_high
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 1.54 %
+     - 1.8725 %
      - ff_cold_high
      - met on the schematic
    * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
      - at most 1.98 V
-     - 1.6521 V
+     - 1.6579 V
      - ff_cold_high vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
@@ -217,7 +217,7 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
      - at least 0 ns
-     - -0.11712 ns
+     - -0.11983 ns
      - ff_cold_high
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -227,7 +227,7 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.33923 ns
+     - 0.339 ns
      - ff_cold_high
      - met on the schematic
 
@@ -246,12 +246,12 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 51.233 dB
+     - 51.106 dB
      - ss_passives_low
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 1.0291 ns
+     - 1.0289 ns
      - ss_passives_low
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -261,27 +261,27 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 50.532 %
+     - 50.148 %
      - ss_passives_low
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 60.433 %
+     - 60.572 %
      - ss_passives_low
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.843 %
+     - 1.8606 %
      - ss_passives_low
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 0.14823 %
+     - 0.30798 %
      - ss_passives_low
      - met on the schematic
    * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
      - at most 1.98 V
-     - 1.6829 V
+     - 1.6798 V
      - ss_passives_low vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
@@ -291,7 +291,7 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
      - at least 0 ns
-     - -0.086035 ns
+     - -0.078789 ns
      - ss_passives_low
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -301,7 +301,7 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - missed on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.45191 ns
+     - 0.44806 ns
      - ss_passives_low
      - met on the schematic
 
@@ -320,12 +320,12 @@ ff_passives_high: fast, 1.98 V, 85 C, resistors and capacitors high
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 52.898 dB
+     - 52.445 dB
      - ff_passives_high
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.74655 ns
+     - 0.74789 ns
      - ff_passives_high
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -335,22 +335,22 @@ ff_passives_high: fast, 1.98 V, 85 C, resistors and capacitors high
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 49.572 %
+     - 49.13 %
      - ff_passives_high
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 66.797 %
+     - 66.847 %
      - ff_passives_high
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 2.6292 %
+     - 2.7121 %
      - ff_passives_high
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 1.9992 %
+     - 2.4391 %
      - ff_passives_high
      - met on the schematic
    * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
@@ -365,7 +365,7 @@ ff_passives_high: fast, 1.98 V, 85 C, resistors and capacitors high
      - missed on the schematic
    * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
      - at least 0 ns
-     - -0.15913 ns
+     - -0.15019 ns
      - ff_passives_high
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -375,6 +375,6 @@ ff_passives_high: fast, 1.98 V, 85 C, resistors and capacitors high
      - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.37754 ns
+     - 0.37586 ns
      - ff_passives_high
      - met on the schematic

@@ -45,8 +45,9 @@ second reading of the plan and the specification, in which nothing was simulated
        longer than a falling one.
      - ``duty`` prints ``code0_delay0_pct``, ``code0_working_pct`` and ``code0_delay7_pct`` at
        every corner: 49.8% to 51.6% over the three corners and the three crossings above, on the
-       schematic. On the extracted core the crossings run on 4d43fe0 gives 50.2 to 52.25% at slow,
-       85 C and 1.62 V, where ``duty_lowest`` misses (signoff/pending).
+       schematic. On the extracted core the crossings run on e82ba2e gives 47.7 to 51.8% over the
+       five crossings, and 49.7 to 51.8% at slow, 85 C and 1.62 V, where chain A's fall now runs
+       on 3 mA (doc/failures.rst, "Code-0 duty at slow, 85 C and 1.62 V").
    * - DR4
      - cuts margin to zero
      - Sampling the thermometer on CLKE rising races the next decision.
@@ -227,7 +228,9 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - Chains A and B are restored by low-threshold inverters near VDD/2 ahead of a NAND that
        drives CLKE, and the starved stages switch through low-threshold PMOS devices. The unit is
        now 48 to 52 ps at every corner.
-     - ``duty`` at every corner and at the crossings (doc/crossings.rst).
+     - ``duty`` at every corner and at the crossings (doc/crossings.rst, commit e82ba2e): on the
+       extracted adjuster code 0 at 51.71% or less, code 7 at 60.57% or more, steps of 2.71% or
+       less and never below 0.30%.
    * - RV4
      - cuts margin to zero
      - Covers DR13, above.

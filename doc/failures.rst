@@ -495,7 +495,8 @@ At fast, 1.98 V and 85 C with the passives high, the nominal DNL is 0.150 LSB ag
 because the end thresholds sit outward (-360.5 and +362.3 mV, about 57 mV from their neighbours
 against 50.5 mV in the middle). The spacing between the first two thresholds follows the
 passives at every crossing: 57.0 and 53.1 mV with them high, 48.7, 51.1 and 47.5 mV with them low
-(doc/crossings.rst, commit 4d43fe0). The end dummies scale their input by a ratio of like
+(crossings runs on commits 4d43fe0 and e82ba2e, whose front ends are the same and give the same
+thresholds). The end dummies scale their input by a ratio of like
 resistors, so the ratio itself tracks, and the pull of the dummies must then change with the
 stage-1 gain, which rises with the load resistors. This is read from the crossings' printed
 figures; no deck has been run to confirm it, and the front end has not been changed for it,

@@ -88,11 +88,12 @@ comments, and was stopped after 211 of its 300 samples for lack of time, so it g
 yet. All 211 samples met the linearity limits, with a worst DNL of 0.436 LSB and a worst INL of
 0.396 LSB, counted from each sample's printed figures in build/yield300.
 
-`doc/crossings.rst` holds the crossings run (`make crossings` on commit 4d43fe0, the same circuits
-and layout as the CI run). Beyond the evaluation window, which misses at every crossing as at the
-corners, it finds `duty_lowest` at 52.17% at slow, 85 C and 1.62 V, `nominal_dnl` at 0.150 LSB at
-fast, 1.98 V, 85 C with the passives high, and the swing case lost at both slow crossings. These
-are listed in `signoff/pending` and not mended yet.
+`doc/crossings.rst` holds the crossings run (`make crossings` on commit e82ba2e, the CI run's
+commit). Beyond the evaluation window, which misses at every crossing as at the corners (-0.04 to
+-0.27 ns), it finds `nominal_dnl` at 0.150 LSB at fast, 1.98 V, 85 C with the passives high, and
+the swing case lost at both slow crossings. These are listed in `signoff/pending`. The code-0 duty
+at slow, 85 C and 1.62 V, 52.17% in the run before (commit 4d43fe0), is now 51.71% on the extracted
+adjuster, after chain A's fall current was raised (`doc/failures.rst`).
 
 Open rows and parts are listed in `signoff/pending`, which CI prints. The last line of
 `signoff run` is the verdict: only SIGNOFF PASS is signed off. In that run `signoff/core.toml`
