@@ -115,8 +115,8 @@ pending list.
 | DCLK | output | CMOS | CLKD inverted, rises half a period after D changes |
 
 The working codes are DUTY = 4 and DELAY = 4 (`bench/codes.sp`), held at every corner. DUTY 4 is
-the code nearest 56% at tt. With the drawn core, DELAY 4 puts the evaluation edge 0.96 ns after CLK
-falls at tt, 1.18 ns at ss_cold and 0.87 ns at ff_hot (duty bench). The plan asked for the code nearest the centre
+the code nearest 56% at tt. With the drawn core, DELAY 4 puts the evaluation edge 0.97 ns after CLK
+falls at tt, 1.19 ns at ss_cold and 0.88 ns at ff_hot (duty bench). The plan asked for the code nearest the centre
 of the measured evaluation window at tt, but that window is empty (the stage-2 outputs settle only
 1.1 to 1.2 ns after CLK falls), and a later code would put the ss_cold edge past the end of the hold.
 On the schematic DELAY 4 was the latest code at which a slice kept its decision when its input swung
