@@ -83,10 +83,13 @@ and the drawn adjuster 16327 um2. In the same CI run `signoff run signoff/core.t
 PASS, with `duty_step` at 2.01, 2.32 and 1.94% and `resolve_settle` at 1.026 ns at ss_cold on the
 extracted cells.
 
-`make yield300` was started on commit 54f56ff, whose slice differs from the CI run's only in
-comments, and was stopped after 211 of its 300 samples for lack of time, so it gives no yield
-yet. All 211 samples met the linearity limits, with a worst DNL of 0.436 LSB and a worst INL of
-0.396 LSB, counted from each sample's printed figures in build/yield300.
+`make yield300` on commit c6fbc57 (300 mismatch samples of the thresholds bench at tt and 1.62 V,
+on the schematic; its front end and slices are the CI run's) gives no yield yet. 297 samples
+printed their figures and all 297 met the linearity limits, with a worst DNL of 0.436 LSB and a
+worst INL of 0.396 LSB, read from each sample's printed figures in build/yield300. Sample 252
+stopped at 2.4 ns with "timestep too small" in a ladder well diode, sample 89 left no transient
+output (its cause not read yet), and sample 299 was still running when this was written, so the
+run's own row had not printed.
 
 `doc/crossings.rst` holds the crossings run (`make crossings` on commit e82ba2e, the CI run's
 commit). Beyond the evaluation window, which misses at every crossing as at the corners (-0.04 to
