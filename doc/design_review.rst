@@ -202,8 +202,9 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
        slice's own offset").
      - ``thresholds`` with 30 samples in CI on the extracted slices (row ``linearity_yield``, 30
        of 30 on a347b98, worst DNL 0.389 LSB, worst INL 0.405 LSB), ``make yield300`` on c6fbc57
-       (297 of 300 samples printed figures, all within the limits; two runs failed, see the
-       README and signoff/pending).
+       (298 of 300 samples printed figures, all within the limits; one run stopped on
+       "timestep too small" and one timed out, so the row is not measured; README and
+       signoff/pending).
    * - RV1
      - blocks a row
      - Covers DR10 and DR11. The evaluation margin came from a table of planned settling times.

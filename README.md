@@ -84,12 +84,12 @@ PASS, with `duty_step` at 2.01, 2.32 and 1.94% and `resolve_settle` at 1.026 ns 
 extracted cells.
 
 `make yield300` on commit c6fbc57 (300 mismatch samples of the thresholds bench at tt and 1.62 V,
-on the schematic; its front end and slices are the CI run's) gives no yield yet. 297 samples
-printed their figures and all 297 met the linearity limits, with a worst DNL of 0.436 LSB and a
-worst INL of 0.396 LSB, read from each sample's printed figures in build/yield300. Sample 252
-stopped at 2.4 ns with "timestep too small" in a ladder well diode, sample 89 left no transient
-output (its cause not read yet), and sample 299 was still running when this was written, so the
-run's own row had not printed.
+on the schematic; its front end and slices are the CI run's) gives no yield: its own row ends
+"not measured", because 2 of 300 runs gave no value. 298 samples printed their figures and all
+298 met the linearity limits, with a worst DNL of 0.436 LSB and a worst INL of 0.396 LSB, read
+from each sample's printed figures in build/yield300. Sample 252 stopped at 2.4 ns with "timestep
+too small" in a ladder well diode, and sample 89 hit signoff's 30-minute time-out while the
+machine was loaded by CI and the crossings run.
 
 `doc/crossings.rst` holds the crossings run (`make crossings` on commit e82ba2e, the CI run's
 commit). Beyond the evaluation window, which misses at every crossing as at the corners (-0.04 to
