@@ -1,0 +1,1 @@
+"""Real-number model of the converter and its Icarus runner."""
