@@ -5,7 +5,7 @@ LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 ENCODER := build/encoder
 JOBS ?= $(shell nproc)
 
-.PHONY: all encoder layout plot-layout stimulus test conversion signoff crossings yield300 clean
+.PHONY: all encoder layout plot-layout stimulus test conversion signoff crossings yield300 model-records clean
 
 all: encoder layout
 
@@ -49,6 +49,14 @@ crossings: encoder layout
 # outside CI: the thresholds bench with 300 mismatch samples at tt and 1.62 V, on the schematic
 yield300: encoder
 	signoff sim signoff/jarf.toml thresholds --corner tt --samples 300 --schematic -j $(JOBS) --out build/yield300
+
+# outside CI: long model records at every corner, SNDR against the DUTY code at ss_cold, and the
+# model against the whole circuit at ss_cold, into doc/model_records.rst
+model-records: encoder layout
+	signoff sim signoff/jarf.toml model -j $(JOBS) --out build/records/model
+	signoff sim signoff/jarf.toml duty --corner ss_cold --out build/records/duty
+	signoff sim signoff/jarf.toml agreement --corner ss_cold --out build/records/agreement
+	$(PYTHON) -m model.records --commit $$(git rev-parse --short HEAD)
 
 signoff: encoder layout
 	signoff run signoff/jarf.toml

@@ -28,6 +28,18 @@ def gray_to_binary(gray):
     return value
 
 
+def capturing_edges(samples, edges):
+    """Index of the DCLK rising edge that captures each conversion."""
+    edges = np.asarray(edges, dtype=float)
+    indices = []
+    for sample in samples:
+        later = np.nonzero(edges > sample)[0]
+        if len(later) < LATENCY_EDGES:
+            raise MeasureError(f"the record ends before conversion at {sample * 1e9:.3f} ns is captured")
+        indices.append(later[LATENCY_EDGES - 1])
+    return np.array(indices, dtype=int)
+
+
 def captured_codes(table, vdd, conversions):
     """Sampling instants (CLK falling) and binary codes of the first `conversions` conversions."""
     time = table["time"]
@@ -37,11 +49,8 @@ def captured_codes(table, vdd, conversions):
     if len(samples) < conversions:
         raise MeasureError(f"{len(samples)} CLK falling edges for {conversions} conversions")
     codes = []
-    for sample in samples[:conversions]:
-        later = edges[edges > sample]
-        if len(later) < LATENCY_EDGES:
-            raise MeasureError(f"the record ends before conversion at {sample * 1e9:.3f} ns is captured")
-        read = later[LATENCY_EDGES - 1] + READ_AFTER_NS * 1e-9
+    for index in capturing_edges(samples[:conversions], edges):
+        read = edges[index] + READ_AFTER_NS * 1e-9
         if read > time[-1]:
             raise MeasureError(f"the record ends before {read * 1e9:.3f} ns")
         gray = 0

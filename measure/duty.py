@@ -97,6 +97,7 @@ def measure():
     emit("clkd_delay_ns", after_fall[duty_code])
     for code, value in enumerate(duty[:8]):
         print(f"duty_code{code}_pct = {value:.4f}")
+        emit(f"eval_delay_code{code}_ns", evaluation[code])
     for code in range(8):
         emit(f"clkd_after_fall_code{code}_ns", after_fall[code])
         emit(f"clkd_before_rise_code{code}_ns", before_rise[code])

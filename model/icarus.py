@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.codes import LATENCY_EDGES, gray_to_binary
+from measure.codes import capturing_edges, gray_to_binary
 from measure.common import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,13 +45,8 @@ class ModelRun:
 
     def codes(self):
         """Binary code of every sample, taken on the third DCLK rising edge after its CLK fall."""
-        codes = []
-        for fall in self.fall_times:
-            later = np.nonzero(self.capture_times > fall)[0]
-            if len(later) < LATENCY_EDGES:
-                raise MeasureError(f"the run ends before the sample at {fall * 1e9:.3f} ns is captured")
-            codes.append(gray_to_binary(int(self.capture_gray[later[LATENCY_EDGES - 1]])))
-        return np.array(codes)
+        return np.array([gray_to_binary(int(self.capture_gray[index]))
+                         for index in capturing_edges(self.fall_times, self.capture_times)])
 
 
 def build(folder):

@@ -1,0 +1,278 @@
+"""The model and agreement benches: block decks at signoff's corner, then the real-number model."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from measure.codes import captured_codes, read_capture
+from measure.common import MeasureError, emit, main, read_figures, read_table, run_dir
+from measure.edges import crossings
+from measure.sine import INPUT_HZ, SIGNAL_BIN
+from measure.spectrum import RECORD_LENGTH, sndr_db
+from measure.stimulus import WARMUP
+from model import icarus
+
+ROOT = Path(__file__).resolve().parent.parent
+PREAMPS = range(1, 16)
+DECK_MINUTES = 25
+WORKERS = 4
+
+# The harness clock, pulse(0 vdd 0 50p 50p 1.2n 2.5n), crosses mid-supply 25 ps into each rise
+# and each fall, so it falls at 1.275 ns + n * 2.5 ns and is high for 1.25 ns.
+PERIOD_S = 2.5e-9
+CLK_FALL_S = 1.275e-9
+CLK_HIGH_S = 1.25e-9
+AMPLITUDE_V = 0.4
+RESET_S = 1.05e-9
+STEP_S = 1e-12
+NOISE_SEED = 1937
+# Conversions simulated for the 64-sample record, with its warm-up and the three DCLK edges of
+# latency behind the last one.
+RECORD_SAMPLES = WARMUP + RECORD_LENGTH + 4
+
+# The sample whose stage-2 outputs the agreement bench prints from both, in the record's count.
+NAMED_SAMPLE = 10
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+BLOCKS = {
+    "thresholds": ("bench/thresholds.sp", ["measure.thresholds", "--nominal"]),
+    "front": ("bench/front.sp", ["measure.front"]),
+    "resolve": ("bench/resolve.sp", ["measure.resolve"]),
+}
+SINE = ("bench/sine.sp", ["measure.sine"])
+
+
+def expand(path, seen=()):
+    """Deck text with every .include of a project file inlined and $ROOT filled in."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    if path in seen:
+        raise MeasureError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            lines.extend(expand(ROOT / match.group(1).strip("\"'"), seen + (path,)))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def write_deck(deck, folder):
+    """The deck behind signoff's header and cells, as signoff runs a plain deck."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run this through signoff")
+    title, *body = expand(ROOT / deck)
+    text = [title, f".include {header}", f".include {netlist}", *body]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text("\n".join(text) + "\n")
+
+
+def run_block(name, deck, post, folder):
+    """Run one deck in its own folder, then its measurement; the figures of both."""
+    here = folder / name
+    write_deck(deck, here)
+    log = here / "run.log"
+    try:
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=here, stdout=out,
+                                    stderr=subprocess.STDOUT, timeout=DECK_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice ran past {DECK_MINUTES} minutes") from None
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"{name}: ngspice failed ({errors[0] if errors else result.returncode}), see {log}")
+    environment = dict(os.environ, SIGNOFF_DIR=str(here))
+    measured = subprocess.run([sys.executable, "-m", *post], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+    (here / "post.log").write_text(measured.stdout + measured.stderr)
+    if measured.returncode != 0:
+        raise MeasureError(f"{name}: {' '.join(post)} failed: {measured.stderr.strip()[-300:]}")
+    figures = read_figures(log)
+    figures.update(read_figures(here / "post.log"))
+    return figures
+
+
+def run_blocks(names, folder, extra=None):
+    """Every named block deck, side by side, one ngspice thread each."""
+    jobs = {name: BLOCKS[name] for name in names}
+    jobs.update(extra or {})
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(run_block, name, deck, post, folder)
+                   for name, (deck, post) in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def figure(figures, block, name):
+    value = figures[block].get(name)
+    if value is None or not math.isfinite(value):
+        raise MeasureError(f"the {block} deck printed no {name}")
+    return value
+
+
+def parameters(figures, duty0=False):
+    """The model's parameters, each with the block figure that it comes from."""
+    def get(block, name, scale=1.0):
+        return figure(figures, block, name) * scale, f"{block}.{name}"
+
+    suffix = "_duty0" if duty0 else ""
+    lock, lock_from = get("resolve", "lock_ns", 1e-9)
+    regeneration, regeneration_from = get("resolve", "regen_tau_ps", 1e-12)
+    settle, _ = get("resolve", "settle_ns", 1e-9)
+    follower, _ = get("thresholds", "follower_gain")
+    stage1, _ = get("thresholds", "stage1_gain")
+    table = {
+        "step_s": (STEP_S, "time step"),
+        "period_s": (PERIOD_S, "bench clock"),
+        "clk_fall_s": (CLK_FALL_S, "bench clock"),
+        "clk_high_s": (CLK_HIGH_S, "bench clock"),
+        "reset_s": (RESET_S, "bench reset"),
+        "samples": (RECORD_SAMPLES, "record"),
+        "in_amplitude_v": (AMPLITUDE_V, "bench input"),
+        "in_frequency_hz": (INPUT_HZ, "bench input"),
+        "in_phase_rad": (0.0, "bench input"),
+        "th_gain": get("front", "th_gain"),
+        "th_a3_per_v2": get("front", "th_a3_per_v2"),
+        "th_tau_s": get("front", "track_tau_ps", 1e-12),
+        "aperture_s": get("front", "aperture_ns", 1e-9),
+        "noise_v": get("front", "noise_uv", 1e-6),
+        "noise_seed": (NOISE_SEED, "fixed seed"),
+        "stage1_gain": (follower * stage1, "thresholds.follower_gain * thresholds.stage1_gain"),
+        "stage1_tau_s": get("thresholds", "stage1_tau_ps", 1e-12),
+        "stage1_limit_v": get("thresholds", "stage1_limit_v"),
+        "stage2_gain": get("thresholds", "stage2_gain"),
+        "stage2_tau_s": get("thresholds", "stage2_tau_ps", 1e-12),
+        "stage2_limit_v": get("thresholds", "stage2_limit_v"),
+        "eval_delay_s": get("resolve", f"eval_delay{suffix}_ns", 1e-9),
+        "eval_high_s": get("resolve", f"eval_high{suffix}_ns", 1e-9),
+        "clkd_delay_s": get("resolve", f"clkd_delay{suffix}_ns", 1e-9),
+        "dclk_delay_s": get("resolve", f"dclk_delay{suffix}_ns", 1e-9),
+        "slice_lock_s": (lock, lock_from),
+        "slice_tau_s": (regeneration, regeneration_from),
+        # The 10 mV case settles at lock + tau ln(vref / 10 mV), which sets vref.
+        "slice_vref_v": (0.01 * math.exp((settle - lock) / regeneration),
+                         "resolve.settle_ns, lock_ns and regen_tau_ps"),
+    }
+    for k in PREAMPS:
+        table[f"threshold{k}_v"] = get("thresholds", f"threshold{k}_mv", 1e-3)
+    return table
+
+
+def print_parameters(table, label):
+    for name, (value, source) in table.items():
+        print(f"parameter {label}: {name} {value:.6g} from {source}")
+
+
+def write_parameters(table, path):
+    """The parameters as `name value source` lines, for the long records outside CI."""
+    Path(path).write_text("".join(f"{name} {value:.9g} {source}\n" for name, (value, source) in table.items()))
+
+
+def run_model(table, folder):
+    values = {name: value for name, (value, _) in table.items()}
+    run = icarus.run(values, folder)
+    codes = run.codes()[WARMUP:WARMUP + RECORD_LENGTH]
+    return run, codes, sndr_db(codes, SIGNAL_BIN)
+
+
+def model_bench():
+    folder = run_dir()
+    figures = run_blocks(BLOCKS, folder)
+    working = parameters(figures)
+    duty0 = parameters(figures, duty0=True)
+    print_parameters(working, "working code")
+    print_parameters({name: duty0[name] for name in duty0 if name.startswith(("eval", "clkd", "dclk"))}, "DUTY 0")
+    write_parameters(working, folder / "parameters.txt")
+    run, codes, sndr = run_model(working, folder / "model")
+    run0, codes0, sndr0 = run_model(duty0, folder / "model_duty0")
+    print("codes:", *codes)
+    print("codes at DUTY 0:", *codes0)
+    emit("sndr_db", sndr)
+    emit("sndr_duty0_db", sndr0)
+    emit("duty_gain_db", sndr - sndr0)
+    emit("metastable", float(np.sum(run.metastable)))
+    emit("metastable_duty0", float(np.sum(run0.metastable)))
+
+
+def transistor_stage2(folder, sample_times):
+    """Stage-2 differentials of the whole-circuit run at each sample's evaluation edge and hold end."""
+    columns = ["time", "v(clk)", "v(xdut.xcore.clke)"]
+    for k in PREAMPS:
+        columns += [f"v(xdut.xcore.op{k})", f"v(xdut.xcore.on{k})"]
+    table = read_table(folder / "sine_stage2.txt", columns)
+    time = table["time"]
+    level = float(os.environ.get("SIGNOFF_VDD", "0")) / 2
+    if level <= 0:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    evaluations = crossings(time, table["v(xdut.xcore.clke)"], level, "rise")
+    hold_ends = crossings(time, table["v(clk)"], level, "rise")
+    edge, end = [], []
+    for sample in sample_times:
+        later = evaluations[evaluations > sample]
+        ends = hold_ends[hold_ends > sample]
+        if len(later) == 0 or len(ends) == 0:
+            raise MeasureError(f"the run ends before the evaluation of the sample at {sample * 1e9:.3f} ns")
+        differences = [table[f"v(xdut.xcore.op{k})"] - table[f"v(xdut.xcore.on{k})"] for k in PREAMPS]
+        edge.append([np.interp(later[0], time, d) for d in differences])
+        end.append([np.interp(ends[0], time, d) for d in differences])
+    return np.array(edge), np.array(end)
+
+
+def agreement_bench():
+    folder = run_dir()
+    figures = run_blocks(BLOCKS, folder, extra={"sine": SINE})
+    working = parameters(figures)
+    print_parameters(working, "working code")
+
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    sample_times, transistor = captured_codes(read_capture(folder / "sine" / "sine.txt"), vdd,
+                                              WARMUP + RECORD_LENGTH)
+    transistor = transistor[WARMUP:]
+    run, codes, sndr = run_model(working, folder / "model")
+    transistor_sndr = figure(figures, "sine", "sndr_db")
+    differ = np.nonzero(codes != transistor)[0]
+    print("transistor codes:", *transistor)
+    print("model codes:     ", *codes)
+    print("differing samples:", *differ if len(differ) else ["none"])
+
+    # one named held sample, at the preamp nearest its held input
+    named = WARMUP + NAMED_SAMPLE
+    edge, end = transistor_stage2(folder / "sine", sample_times[named:named + 1])
+    thresholds = np.array([working[f"threshold{k}_v"][0] for k in PREAMPS])
+    preamp = int(np.argmin(np.abs(thresholds - run.held[named])))
+    print(f"named sample {NAMED_SAMPLE} (CLK falls at {sample_times[named] * 1e9:.3f} ns), "
+          f"preamp {preamp + 1}")
+
+    emit("error_db", abs(sndr - transistor_sndr))
+    emit("model_sndr_db", sndr)
+    emit("transistor_sndr_db", transistor_sndr)
+    emit("codes_differ", float(len(differ)))
+    emit("named_preamp", float(preamp + 1))
+    emit("stage2_edge_transistor_mv", edge[0][preamp] * 1e3)
+    emit("stage2_edge_model_mv", run.edge[named][preamp] * 1e3)
+    emit("stage2_end_transistor_mv", end[0][preamp] * 1e3)
+    emit("stage2_end_model_mv", run.end[named][preamp] * 1e3)
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["model", "agreement"])
+    arguments = parser.parse_args()
+    main(model_bench if arguments.bench == "model" else agreement_bench)

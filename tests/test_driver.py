@@ -1,0 +1,137 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure.common import MeasureError
+from model import driver, records
+
+
+
+def figures(**changes):
+    """Block figures as the three decks print them, with round values."""
+    table = {
+        "thresholds": {"follower_gain": 0.8, "stage1_gain": 2.0, "stage1_tau_ps": 170.0,
+                       "stage1_limit_v": 0.3, "stage2_gain": 3.5, "stage2_tau_ps": 90.0,
+                       "stage2_limit_v": 0.4},
+        "front": {"th_gain": 0.99, "th_a3_per_v2": -0.01, "track_tau_ps": 40.0, "aperture_ns": 0.1,
+                  "noise_uv": 150.0},
+        "resolve": {"lock_ns": 0.2, "regen_tau_ps": 50.0, "settle_ns": 0.2 + 0.05 * math.log(10.0),
+                    "eval_delay_ns": 0.97, "eval_high_ns": 1.4, "clkd_delay_ns": 0.39,
+                    "dclk_delay_ns": 0.5, "eval_delay_duty0_ns": 0.96, "eval_high_duty0_ns": 1.25,
+                    "clkd_delay_duty0_ns": 0.38, "dclk_delay_duty0_ns": 0.49},
+    }
+    for k in range(1, 16):
+        table["thresholds"][f"threshold{k}_mv"] = (k - 8) * 50.0
+    for key, value in changes.items():
+        block, name = key.split("__")
+        if value is None:
+            del table[block][name]
+        else:
+            table[block][name] = value
+    return table
+
+
+def test_parameters_scale_units_and_sources():
+    table = driver.parameters(figures())
+    assert table["stage1_gain"][0] == pytest.approx(1.6)
+    assert table["aperture_s"][0] == pytest.approx(0.1e-9)
+    assert table["stage2_tau_s"][0] == pytest.approx(90e-12)
+    assert table["threshold1_v"][0] == pytest.approx(-0.35)
+    assert table["threshold15_v"][0] == pytest.approx(0.35)
+    assert table["eval_high_s"][0] == pytest.approx(1.4e-9)
+    assert table["aperture_s"][1] == "front.aperture_ns"
+
+
+def test_vref_puts_the_10mv_decision_at_the_settling_time():
+    # settle = lock + tau ln(vref / 10 mV), and the figures above put vref at 100 mV
+    table = driver.parameters(figures())
+    assert table["slice_vref_v"][0] == pytest.approx(0.1)
+
+
+def test_duty0_takes_the_duty0_edges_only():
+    working = driver.parameters(figures())
+    duty0 = driver.parameters(figures(), duty0=True)
+    assert duty0["eval_high_s"][0] == pytest.approx(1.25e-9)
+    assert duty0["eval_delay_s"][0] == pytest.approx(0.96e-9)
+    assert working["eval_high_s"][0] == pytest.approx(1.4e-9)
+    assert duty0["slice_lock_s"] == working["slice_lock_s"]
+
+
+@pytest.mark.parametrize("missing", ["resolve__lock_ns", "thresholds__threshold9_mv", "front__aperture_ns"])
+def test_missing_figure_fails(missing):
+    with pytest.raises(MeasureError):
+        driver.parameters(figures(**{missing: None}))
+
+
+def test_non_finite_figure_fails():
+    with pytest.raises(MeasureError):
+        driver.parameters(figures(front__th_gain=float("nan")))
+
+
+def test_expand_inlines_includes_and_root(tmp_path, monkeypatch):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "inner.sp").write_text(".model m d_cosim sim_args=[\"$ROOT/x.vvp\"]\n")
+    (tmp_path / "bench" / "top.sp").write_text("title\n.include bench/inner.sp\n.end\n")
+    monkeypatch.setattr(driver, "ROOT", tmp_path)
+    lines = driver.expand(tmp_path / "bench" / "top.sp")
+    assert lines == ["title", f".model m d_cosim sim_args=[\"{tmp_path}/x.vvp\"]", ".end"]
+
+
+def test_expand_fails_on_a_missing_include(tmp_path, monkeypatch):
+    (tmp_path / "top.sp").write_text("title\n.include nothing.sp\n")
+    monkeypatch.setattr(driver, "ROOT", tmp_path)
+    with pytest.raises(MeasureError):
+        driver.expand(tmp_path / "top.sp")
+
+
+def test_write_deck_needs_signoff(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasureError):
+        driver.write_deck("bench/sine.sp", tmp_path)
+
+
+def test_parameters_file_round_trip(tmp_path):
+    table = driver.parameters(figures())
+    driver.write_parameters(table, tmp_path / "parameters.txt")
+    values = records.read_parameters(tmp_path / "parameters.txt")
+    assert values["stage1_gain"] == pytest.approx(1.6)
+    assert values["threshold3_v"] == pytest.approx(-0.25)
+    assert set(values) == set(table)
+
+
+def test_parameters_file_garbled(tmp_path):
+    (tmp_path / "parameters.txt").write_text("stage1_gain one\n")
+    with pytest.raises(MeasureError):
+        records.read_parameters(tmp_path / "parameters.txt")
+    with pytest.raises(MeasureError):
+        records.read_parameters(tmp_path / "missing.txt")
+
+
+def ideal_codes(values, lsb=0.05):
+    return np.clip(np.floor(values / lsb) + 8, 0, 15).astype(int)
+
+
+def test_histogram_recovers_the_thresholds():
+    length, signal_bin, amplitude = 8192, 131, 0.44
+    x = amplitude * np.sin(2 * np.pi * signal_bin * np.arange(length) / length + 0.3)
+    levels = records.histogram_thresholds(ideal_codes(x), amplitude)
+    assert levels == pytest.approx((np.arange(1, 16) - 8) * 0.05, abs=0.002)
+
+
+def test_histogram_sees_a_wide_code():
+    length, signal_bin, amplitude = 8192, 131, 0.44
+    x = amplitude * np.sin(2 * np.pi * signal_bin * np.arange(length) / length)
+    codes = ideal_codes(x)
+    codes[codes == 9] = 8
+    levels = records.histogram_thresholds(codes, amplitude)
+    assert levels[8] == pytest.approx(0.1, abs=0.002)
+    assert levels[9] == pytest.approx(0.1, abs=0.002)
+    assert levels[7] == pytest.approx(0.0, abs=0.002)
+
+
+def test_histogram_needs_both_end_codes():
+    codes = np.full(100, 5)
+    with pytest.raises(MeasureError):
+        records.histogram_thresholds(codes, 0.44)
