@@ -192,6 +192,13 @@ meas ac f1 when h1n=0.7071
 let stage1_tau_ps = 1e12 / (2 * 3.14159265 * f1)
 print stage1_tau_ps
 
+* stage-2 time constant, driven by stage 1 in the same run
+let h2 = mag((v(op8) - v(on8)) / (v(xpa.ap_9) - v(xpa.an_9)))
+let h2n = h2 / h2[0]
+meas ac f2 when h2n=0.7071
+let stage2_tau_ps = 1e12 / (2 * 3.14159265 * f2)
+print stage2_tau_ps
+
 * clocked staircase around the DC thresholds
 alterparam t1 = $thr1
 alterparam t2 = $thr2

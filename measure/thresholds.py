@@ -68,6 +68,45 @@ def window_threshold(levels, bits, centre, window=WINDOW_V):
     return float((low.max() + high.min()) / 2)
 
 
+def stage_gains(dc, level):
+    """Follower, stage-1 and stage-2 gains at the hold-node level given, from the DC sweep.
+
+    The thresholds are found at the hold nodes (v(dm)), but stage1_gain is taken against the
+    follower output difference, so stage 1's gain from the hold nodes is
+    follower_gain * stage1_gain. stage2_gain is d8 against a8.
+    """
+    sweep = dc["v-sweep"]
+    follower = slope_at(sweep, dc["vf"], level)
+    first = slope_at(sweep, dc["a8"], level)
+    return follower, first / follower, slope_at(sweep, dc["d8"], level) / first
+
+
+def output_limit(values):
+    """Differential half-swing at full overdrive, the smaller magnitude of the sweep's two ends."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("an output limit needs a finite sweep of two points or more")
+    if not values[0] < 0 < values[-1]:
+        raise MeasureError(f"the output runs from {values[0]:.4g} V to {values[-1]:.4g} V, "
+                           "not from negative to positive")
+    return float(min(-values[0], values[-1]))
+
+
+def stage_limits(dc):
+    """Stage-1 and stage-2 output limits at threshold 8 (a8 and d8), in V."""
+    return output_limit(dc["a8"]), output_limit(dc["d8"])
+
+
+def emit_stages(dc, level):
+    follower_gain, stage1_gain, stage2_gain = stage_gains(dc, level)
+    stage1_limit, stage2_limit = stage_limits(dc)
+    emit("follower_gain", follower_gain)
+    emit("stage1_gain", stage1_gain)
+    emit("stage2_gain", stage2_gain)
+    emit("stage1_limit_v", stage1_limit)
+    emit("stage2_limit_v", stage2_limit)
+
+
 def read_run(folder):
     taps = [f"v(r{k})" for k in range(17)]
     outputs = [f"d{k}" for k in range(1, COUNT + 1)]
@@ -97,12 +136,6 @@ def measure():
     ladder_levels = np.array([
         zero_crossing(sweep, dc["vf"] - (dc[f"v(r{k})"] - dc[f"v(r{16 - k})"])) for k in range(1, COUNT + 1)])
 
-    # gains at the middle threshold
-    middle = dc_levels[COUNT // 2]
-    follower_gain = slope_at(sweep, dc["vf"], middle)
-    stage1_gain = slope_at(sweep, dc["a8"], middle) / follower_gain
-    stage2_gain = slope_at(sweep, dc["d8"], middle) / slope_at(sweep, dc["a8"], middle)
-
     clocked_levels = clocked_thresholds(clocked, dc_levels)
 
     dnl, inl = dnl_inl(clocked_levels)
@@ -117,23 +150,23 @@ def measure():
     # that is the same in every sample shows here too.
     emit("preamp_offset_mv", terminal_rms(dc_levels - ladder_levels) * 1e3)
     emit("slice_offset_mv", rms(clocked_levels - dc_levels) * 1e3)
-    emit("follower_gain", follower_gain)
-    emit("stage1_gain", stage1_gain)
-    emit("stage2_gain", stage2_gain)
+    emit_stages(dc, dc_levels[COUNT // 2])
 
 
 def nominal():
-    """The clocked thresholds of a run without mismatch, and the DNL and INL that they give."""
+    """The clocked thresholds of a run without mismatch, the DNL and INL that they give, and the stage figures."""
     if os.environ.get("SIGNOFF_SEED"):
         raise MeasureError("the nominal figures need a run without mismatch, "
                            f"but this is sample {os.environ['SIGNOFF_SEED']}")
     dc, clocked = read_run(run_dir())
-    levels = clocked_thresholds(clocked, dc_thresholds(dc))
+    dc_levels = dc_thresholds(dc)
+    levels = clocked_thresholds(clocked, dc_levels)
     for k, level in enumerate(levels, start=1):
         emit(f"threshold{k}_mv", level * 1e3)
     dnl, inl = dnl_inl(levels)
     emit("dnl_worst_lsb", abs(worst(dnl)))
     emit("inl_worst_lsb", abs(worst(inl)))
+    emit_stages(dc, dc_levels[COUNT // 2])
 
 
 if __name__ == "__main__":

@@ -10,14 +10,21 @@ FIRST_EDGE = 1.0e-9
 STEPS = (-0.006, -0.004, -0.002, 0.0, 0.002, 0.004, 0.006)
 
 
-def write_dc(folder, levels):
+def limited(x, gain, low, high):
+    """A tanh stage with small-signal gain, saturating at -low and +high."""
+    return np.where(x < 0, low * np.tanh(gain * x / low), high * np.tanh(gain * x / high))
+
+
+def write_dc(folder, levels, stage1_limits=None, stage2_limits=(1.0, 1.0), drop=None):
     sweep = np.arange(-0.44, 0.4401, 0.002)
-    columns = {"v-sweep": sweep, "vf": 0.98 * sweep, "a8": 1.5 * 0.98 * (sweep - levels[7])}
+    first = 1.5 * 0.98 * (sweep - levels[7])
+    columns = {"v-sweep": sweep, "vf": 0.98 * sweep,
+               "a8": first if stage1_limits is None else limited(first, 1.0, *stage1_limits)}
     for k in range(17):
         columns[f"v(r{k})"] = np.full_like(sweep, 0.45 + (k - 8) * 0.025 * 0.98)
     for k in range(1, 16):
-        columns[f"d{k}"] = np.tanh(5 * (sweep - levels[k - 1]))
-    write(folder / "thresholds_dc.txt", columns)
+        columns[f"d{k}"] = limited(sweep - levels[k - 1], 5.0, *stage2_limits)
+    write(folder / "thresholds_dc.txt", {name: value for name, value in columns.items() if name != drop})
 
 
 def write_clocked(folder, centres, trips, invert=False):
@@ -197,3 +204,39 @@ def test_outer_levels_bracket_a_large_slice_offset(offset):
     bits = levels > offset
     found = thresholds.window_threshold(levels, bits, 0.0)
     assert found == pytest.approx(np.sign(offset) * 0.010, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.2, 0.3), (0.3, 0.2)])
+def test_output_limit_takes_the_smaller_end(low, high):
+    sweep = np.arange(-0.44, 0.4401, 0.01)
+    found = thresholds.output_limit(limited(sweep, 4.0, low, high))
+    assert found == pytest.approx(0.2, rel=1e-3)
+
+
+def test_inverted_or_garbled_output_limit_fails():
+    sweep = np.arange(-0.44, 0.4401, 0.01)
+    with pytest.raises(MeasureError, match="not from negative to positive"):
+        thresholds.output_limit(-limited(sweep, 4.0, 0.2, 0.2))
+    values = limited(sweep, 4.0, 0.2, 0.2)
+    values[-1] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        thresholds.output_limit(values)
+
+
+@pytest.mark.parametrize("nominal", [False, True])
+def test_stage_gains_and_limits_in_both_modes(tmp_path, monkeypatch, capsys, nominal):
+    write_dc(tmp_path, IDEAL, stage1_limits=(0.35, 0.3), stage2_limits=(0.16, 0.18))
+    write_clocked(tmp_path, IDEAL, IDEAL + 0.001)
+    figures = run(tmp_path, monkeypatch, capsys, nominal=nominal)
+    assert figures["follower_gain"] == pytest.approx(0.98, rel=1e-3)
+    assert figures["stage1_gain"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["stage2_gain"] == pytest.approx(5 / (1.5 * 0.98), rel=0.01)
+    assert figures["stage1_limit_v"] == pytest.approx(0.3 * np.tanh(1.5 * 0.98 * 0.44 / 0.3), rel=1e-3)
+    assert figures["stage2_limit_v"] == pytest.approx(0.16, rel=1e-3)
+
+
+def test_nominal_without_stage_output_fails(tmp_path, monkeypatch, capsys):
+    write_dc(tmp_path, IDEAL, drop="a8")
+    write_clocked(tmp_path, IDEAL, IDEAL + 0.001)
+    with pytest.raises(MeasureError, match="no column a8"):
+        run(tmp_path, monkeypatch, capsys, nominal=True)
