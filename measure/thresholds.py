@@ -97,6 +97,43 @@ def stage_limits(dc):
     return output_limit(dc["a8"]), output_limit(dc["d8"])
 
 
+def tanh_limit(gain, overdrive, output):
+    """The limit L of L tanh(gain x / L) that passes through (overdrive, output).
+
+    Neither stage is flat at the ends of the sweep, so the output there is not the limit that
+    a tanh with the small-signal gain needs. L is found by bisection on the relative error.
+    """
+    if gain <= 0 or overdrive <= 0 or output <= 0:
+        raise MeasureError(f"a tanh limit needs positive gain, overdrive and output, not "
+                           f"{gain:.4g}, {overdrive:.4g} and {output:.4g}")
+    if output >= gain * overdrive:
+        raise MeasureError(f"the output {output:.4g} V is not compressed at {overdrive:.4g} V overdrive "
+                           f"with gain {gain:.4g}, so no limit shows")
+    low, high = output, output * 1e3
+    if high * np.tanh(gain * overdrive / high) < output:
+        raise MeasureError("the stage is too close to linear at the sweep's end for a limit")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if middle * np.tanh(gain * overdrive / middle) < output:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def tanh_limits(dc, level, stage1_gain, stage2_gain):
+    """Stage-1 and stage-2 tanh limits, taken at the sweep end whose output is the smaller.
+
+    stage1_gain here is from the hold nodes (follower_gain times the figure stage1_gain).
+    """
+    sweep, first, second = dc["v-sweep"], dc["a8"], dc["d8"]
+    end = 0 if -first[0] < first[-1] else -1
+    stage1 = tanh_limit(stage1_gain, abs(sweep[end] - level), abs(first[end]))
+    end = 0 if -second[0] < second[-1] else -1
+    stage2 = tanh_limit(stage2_gain, abs(first[end]), abs(second[end]))
+    return stage1, stage2
+
+
 def emit_stages(dc, level):
     follower_gain, stage1_gain, stage2_gain = stage_gains(dc, level)
     stage1_limit, stage2_limit = stage_limits(dc)

@@ -12,6 +12,7 @@ import numpy as np
 
 from measure.codes import captured_codes, read_capture
 from measure.common import MeasureError, emit, main, read_figures, read_table, run_dir
+from measure import thresholds
 from measure.edges import crossings
 from measure.sine import INPUT_HZ, SIGNAL_BIN
 from measure.spectrum import RECORD_LENGTH, sndr_db
@@ -71,17 +72,49 @@ def expand(path, seen=()):
     return lines
 
 
+def link_cosim(lines, folder):
+    """Point d_cosim at a link in the run folder.
+
+    ngspice lowers the case of a path in sim_args, so a project path with capitals would not be
+    found. The link's name is lower case.
+    """
+    result = []
+    for line in lines:
+        match = re.search(r'(sim_args\s*=\s*\[\s*")([^"]+)(")', line)
+        if match and line.lstrip().lower().startswith(".model"):
+            target = Path(match.group(2))
+            if not target.is_file():
+                raise MeasureError(f"{target} is missing; run make encoder first")
+            link = folder / f"cosim_{target.name.lower()}"
+            link.unlink(missing_ok=True)
+            link.symlink_to(target)
+            line = line[:match.start(2)] + f"./{link.name}" + line[match.end(2):]
+        result.append(line)
+    return result
+
+
 def write_deck(deck, folder):
     """The deck behind signoff's header and cells, as signoff runs a plain deck."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run this through signoff")
-    title, *body = expand(ROOT / deck)
-    text = [title, f".include {header}", f".include {netlist}", *body]
     folder.mkdir(parents=True, exist_ok=True)
+    title, *body = link_cosim(expand(ROOT / deck), folder)
+    text = [title, f".include {header}", f".include {netlist}", *body]
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text("\n".join(text) + "\n")
+
+
+# ngspice goes on after many faults, and a failed meas keeps the value it had before, so the log is
+# read for both.
+LOG_ERROR = re.compile(r"^\s*(error|fatal)\b|interrupted due to error|aborted|timestep too small|"
+                       r"undefined parameter|unable to open|unknown subckt|failed!|=\s*failed\s*$|"
+                       r"^warning from checkvalid", re.IGNORECASE)
+
+
+def log_errors(text):
+    return [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
 
 
 def run_block(name, deck, post, folder):
@@ -95,8 +128,7 @@ def run_block(name, deck, post, folder):
                                     stderr=subprocess.STDOUT, timeout=DECK_MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{name}: ngspice ran past {DECK_MINUTES} minutes") from None
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
+    errors = log_errors(log.read_text(errors="replace"))
     if result.returncode != 0 or errors:
         raise MeasureError(f"{name}: ngspice failed ({errors[0] if errors else result.returncode}), see {log}")
     environment = dict(os.environ, SIGNOFF_DIR=str(here))
@@ -117,7 +149,21 @@ def run_blocks(names, folder, extra=None):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_block, name, deck, post, folder)
                    for name, (deck, post) in jobs.items()}
-        return {name: future.result() for name, future in futures.items()}
+        figures = {name: future.result() for name, future in futures.items()}
+    if "thresholds" in figures:
+        figures["thresholds"].update(stage_tanh_limits(figures["thresholds"], folder / "thresholds"))
+    return figures
+
+
+def stage_tanh_limits(figures, folder):
+    """The preamp stages' tanh limits, from the thresholds deck's DC sweep."""
+    dc, _ = thresholds.read_run(folder)
+    follower = figure({"thresholds": figures}, "thresholds", "follower_gain")
+    stage1 = figure({"thresholds": figures}, "thresholds", "stage1_gain")
+    stage2 = figure({"thresholds": figures}, "thresholds", "stage2_gain")
+    middle = thresholds.dc_thresholds(dc)[thresholds.COUNT // 2]
+    first, second = thresholds.tanh_limits(dc, middle, follower * stage1, stage2)
+    return {"stage1_tanh_limit_v": first, "stage2_tanh_limit_v": second}
 
 
 def figure(figures, block, name):
@@ -156,10 +202,10 @@ def parameters(figures, duty0=False):
         "noise_seed": (NOISE_SEED, "fixed seed"),
         "stage1_gain": (follower * stage1, "thresholds.follower_gain * thresholds.stage1_gain"),
         "stage1_tau_s": get("thresholds", "stage1_tau_ps", 1e-12),
-        "stage1_limit_v": get("thresholds", "stage1_limit_v"),
+        "stage1_limit_v": get("thresholds", "stage1_tanh_limit_v"),
         "stage2_gain": get("thresholds", "stage2_gain"),
         "stage2_tau_s": get("thresholds", "stage2_tau_ps", 1e-12),
-        "stage2_limit_v": get("thresholds", "stage2_limit_v"),
+        "stage2_limit_v": get("thresholds", "stage2_tanh_limit_v"),
         "eval_delay_s": get("resolve", f"eval_delay{suffix}_ns", 1e-9),
         "eval_high_s": get("resolve", f"eval_high{suffix}_ns", 1e-9),
         "clkd_delay_s": get("resolve", f"clkd_delay{suffix}_ns", 1e-9),

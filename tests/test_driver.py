@@ -12,8 +12,8 @@ def figures(**changes):
     """Block figures as the three decks print them, with round values."""
     table = {
         "thresholds": {"follower_gain": 0.8, "stage1_gain": 2.0, "stage1_tau_ps": 170.0,
-                       "stage1_limit_v": 0.3, "stage2_gain": 3.5, "stage2_tau_ps": 90.0,
-                       "stage2_limit_v": 0.4},
+                       "stage1_tanh_limit_v": 0.3, "stage2_gain": 3.5, "stage2_tau_ps": 90.0,
+                       "stage2_tanh_limit_v": 0.4},
         "front": {"th_gain": 0.99, "th_a3_per_v2": -0.01, "track_tau_ps": 40.0, "aperture_ns": 0.1,
                   "noise_uv": 150.0},
         "resolve": {"lock_ns": 0.2, "regen_tau_ps": 50.0, "settle_ns": 0.2 + 0.05 * math.log(10.0),
@@ -135,3 +135,36 @@ def test_histogram_needs_both_end_codes():
     codes = np.full(100, 5)
     with pytest.raises(MeasureError):
         records.histogram_thresholds(codes, 0.44)
+
+
+def test_log_errors_find_faults_and_failed_measures():
+    text = "\n".join([
+        "Note: Starting dynamic gmin stepping",
+        "Warning: xlad.xdnw: IKR too small - model effect disabled!",
+        "stage1_tau_ps = 1.68e+02",
+        "Error: unknown subckt: xrx0 dclk d0 0 0 vddrx vddrx q0 cell",
+        "meas tran tlock when v(a)=0.9 failed!",
+        "lock_time = failed",
+        "doAnalyses: TRAN:  Timestep too small; time = 2.4e-09",
+    ])
+    found = driver.log_errors(text)
+    assert len(found) == 4
+    assert found[0].startswith("Error: unknown subckt")
+    assert driver.log_errors("Note: Simulation executed from .control section\nerror_db_limit = 3\n") == []
+
+
+def test_link_cosim_points_at_a_lower_case_link(tmp_path):
+    target = tmp_path / "Build" / "Encoder.vvp"
+    target.parent.mkdir()
+    target.write_text("image")
+    lines = [f'.model logic d_cosim simulation="ivlng" sim_args=["{target}"] delay=300p', "R1 a b 1k"]
+    result = driver.link_cosim(lines, tmp_path)
+    assert result[0] == '.model logic d_cosim simulation="ivlng" sim_args=["./cosim_encoder.vvp"] delay=300p'
+    assert (tmp_path / "cosim_encoder.vvp").resolve() == target.resolve()
+    assert result[1] == "R1 a b 1k"
+
+
+def test_link_cosim_needs_the_image(tmp_path):
+    lines = [f'.model logic d_cosim simulation="ivlng" sim_args=["{tmp_path}/none.vvp"]']
+    with pytest.raises(MeasureError):
+        driver.link_cosim(lines, tmp_path)

@@ -240,3 +240,29 @@ def test_nominal_without_stage_output_fails(tmp_path, monkeypatch, capsys):
     write_clocked(tmp_path, IDEAL, IDEAL + 0.001)
     with pytest.raises(MeasureError, match="no column a8"):
         run(tmp_path, monkeypatch, capsys, nominal=True)
+
+
+def test_tanh_limit_recovers_a_known_limit():
+    from measure.thresholds import tanh_limit
+    for limit in (0.6, 0.87):
+        output = limit * np.tanh(1.64 * 0.44 / limit)
+        assert tanh_limit(1.64, 0.44, output) == pytest.approx(limit, rel=1e-6)
+
+
+def test_tanh_limit_refuses_an_uncompressed_output():
+    from measure.thresholds import tanh_limit
+    with pytest.raises(MeasureError):
+        tanh_limit(1.64, 0.44, 0.8)
+    with pytest.raises(MeasureError):
+        tanh_limit(1.64, -0.44, 0.5)
+
+
+def test_tanh_limits_take_the_smaller_end():
+    from measure.thresholds import tanh_limits
+    sweep = np.linspace(-0.44, 0.44, 89)
+    first = 0.8 * np.tanh(1.6 * sweep / 0.8)
+    second = 1.1 * np.tanh(3.5 * first / 1.1)
+    dc = {"v-sweep": sweep, "a8": first * np.where(sweep > 0, 1.0, 1.02), "d8": second}
+    stage1, stage2 = tanh_limits(dc, 0.0, 1.6, 3.5)
+    assert stage1 == pytest.approx(0.8, rel=1e-3)
+    assert stage2 == pytest.approx(1.1, rel=2e-2)
