@@ -68,8 +68,6 @@ CDCLK dclk 0 50f
 .save v(vop) v(von) v(vip) v(vin) v(clk) v(r0) v(r16) v(vddth) i(VDDTH)
 * evaluation window
 .save v(clke) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(op1) v(op2) v(op3) v(op4) v(op5) v(op6) v(op7) v(op8) v(op9) v(op10) v(op11) v(op12) v(op13) v(op14) v(op15) v(on1) v(on2) v(on3) v(on4) v(on5) v(on6) v(on7) v(on8) v(on9) v(on10) v(on11) v(on12) v(on13) v(on14) v(on15)
-.save v(xtp.g) v(xtp.t) v(xtp.b) v(xtp.p) v(xtp.h) v(xtp.clkb)
-.save v(xtn.g) v(xtn.t) v(xtn.b) v(xtn.p) v(xtn.h) v(xtn.clkb)
 
 .control
 set wr_singlescale
@@ -79,8 +77,8 @@ meas tran ith avg i(VDDTH) from=10n to=170n
 meas tran vsup avg v(vddth) from=10n to=170n
 let th_power_mw = -ith * vsup * 1e3
 print th_power_mw
-linearize v(vop) v(von) v(vip) v(vin) v(clk) v(r0) v(r16) v(vddth) v(xtp.g) v(xtp.t) v(xtp.b) v(xtp.p) v(xtp.h) v(xtp.clkb) v(xtn.g) v(xtn.t) v(xtn.b) v(xtn.p) v(xtn.h) v(xtn.clkb) v(clke) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(op1) v(op2) v(op3) v(op4) v(op5) v(op6) v(op7) v(op8) v(op9) v(op10) v(op11) v(op12) v(op13) v(op14) v(op15) v(on1) v(on2) v(on3) v(on4) v(on5) v(on6) v(on7) v(on8) v(on9) v(on10) v(on11) v(on12) v(on13) v(on14) v(on15)
-wrdata th_tran.txt v(clke) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(op1) v(op2) v(op3) v(op4) v(op5) v(op6) v(op7) v(op8) v(op9) v(op10) v(op11) v(op12) v(op13) v(op14) v(op15) v(on1) v(on2) v(on3) v(on4) v(on5) v(on6) v(on7) v(on8) v(on9) v(on10) v(on11) v(on12) v(on13) v(on14) v(on15) v(vop) v(von) v(vip) v(vin) v(clk) v(r0) v(r16) v(vddth) v(xtp.g) v(xtp.t) v(xtp.b) v(xtp.p) v(xtp.h) v(xtp.clkb) v(xtn.g) v(xtn.t) v(xtn.b) v(xtn.p) v(xtn.h) v(xtn.clkb)
+linearize v(vop) v(von) v(vip) v(vin) v(clk) v(r0) v(r16) v(vddth) v(clke) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(op1) v(op2) v(op3) v(op4) v(op5) v(op6) v(op7) v(op8) v(op9) v(op10) v(op11) v(op12) v(op13) v(op14) v(op15) v(on1) v(on2) v(on3) v(on4) v(on5) v(on6) v(on7) v(on8) v(on9) v(on10) v(on11) v(on12) v(on13) v(on14) v(on15)
+wrdata th_tran.txt v(clke) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(op1) v(op2) v(op3) v(op4) v(op5) v(op6) v(op7) v(op8) v(op9) v(op10) v(op11) v(op12) v(op13) v(op14) v(op15) v(on1) v(on2) v(on3) v(on4) v(on5) v(on6) v(on7) v(on8) v(on9) v(on10) v(on11) v(on12) v(on13) v(on14) v(on15) v(vop) v(von) v(vip) v(vin) v(clk) v(r0) v(r16) v(vddth)
 
 * noise in track, where the clock source rests at its initial high level
 save all

@@ -81,9 +81,13 @@ second reading of the plan and the specification, in which nothing was simulated
        bottom plate held at ground until the gate has risen. Clock edges still carry nodes past
        the rails by up to 0.3 V, so every helper that sees such a node is thick-oxide. Only the
        switch, the boost input device and the dummy are thin.
-     - ``th`` prints ``oxide_peak_v``, the largest voltage across a thin oxide, at 1.98 V with a
-       full-scale and a 20% overrange input, under the own row ``oxide_peak`` (at most 1.98 V):
-       1.72, 1.77 and 1.68 V at tt, ss_cold and ff_hot.
+     - ``oxide`` (``bench/front.sp``, both track-and-hold sides with the ladder and the preamp
+       array as their load) prints ``oxide_peak_v``, the largest voltage across the gate oxide of
+       any thin-oxide device that ``netlist/th.sp`` holds, at 1.98 V with the full-scale record
+       and 32 samples at 20% overrange, under the own row ``oxide_peak`` (at most 1.98 V): 1.743,
+       1.783 and 1.695 V at tt, ss_cold and ff_hot. The th deck at 1.98 V read 1.712, 1.778 and
+       1.674 V on the same netlist. The planted fault ``thin_recharge_device`` draws XMT as a thin
+       device and must fail the row (2.137 to 2.160 V).
    * - DR8
      - cuts CI margin
      - The CPU tally left out the core and the planted faults.
@@ -222,7 +226,8 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - The bootstrap's helpers are thick-oxide g5v0d10v5 devices, and only the switch, the boost
        input device and the dummy stay thin (DR7 and doc/failures.rst, "Bottom plate pulled
        below ground").
-     - ``th`` at 1.98 V at every corner, own row ``oxide_peak``.
+     - ``oxide`` at 1.98 V at every corner, own row ``oxide_peak``, and the planted fault
+       ``thin_recharge_device``.
    * - RV3
      - blocks a row
      - ``duty_highest`` was 57.56% at ff_hot, with a DUTY unit of 26, 46 and 62 ps at ff_hot, tt
@@ -272,3 +277,40 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - JARF has neither: its followers and preamps are open loop and its bias is mirrored from
        the IBIAS pin. The README says so.
      - none needed
+
+Review of the drawn core
+------------------------
+
+The drawn core's figures were read against the plan once more. The rows below are the findings
+whose fixes are in place, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 40 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR17
+     - hides faults
+     - A pending row covers all its corners. ``eval_margin`` is met at ss_cold (+0.017 ns) and
+       ``resolve_swing`` at tt and ff_hot, but a change that broke them there would not fail CI.
+     - Each is split by corner into a row at the corners where it is met, which gates, and a row
+       at the others, which stays in ``signoff/pending``: ``eval_margin_slow`` (ss_cold) and
+       ``eval_margin_typical_fast`` (pending), ``resolve_swing_typical_fast`` and
+       ``resolve_swing_slow`` (pending).
+     - ``th`` and ``resolve`` at every corner, under the split rows.
+   * - DR20
+     - costs CI time
+     - CI took 71 minutes and 412 CPU minutes on 8 cores (commit 1258223). The oxide row alone
+       reran the whole th deck at 1.98 V at every corner (about 39 job minutes), the planted th
+       fault reran it three times more (about 27), and the two configurations ran one after the
+       other.
+     - The oxide row runs on the oxide bench, about one CPU minute a corner, and the th bench
+       runs only at each corner's own supply. The planted circuit fault aims at the oxide row.
+       ``.ci/run`` runs both configurations side by side, each in its own
+       ``build/signoff/NAME``.
+     - CI's own timing, not yet measured with these changes.
+

@@ -3,6 +3,7 @@ import numpy as np
 
 from measure.common import MeasureError, emit, main, read_figures, read_table, run_dir
 from measure.edges import crossings
+from measure.front import INPUT_HZ, sampling_delay
 from measure.spectrum import RECORD_LENGTH, signal_and_noise
 from measure.window import front_window, instants_after
 
@@ -12,19 +13,9 @@ REFERENCE_SPAN = 0.4
 SETTLE_LIMIT = 5e-3
 HOLD_END_MARGIN = 20e-12
 
-# Gate, drain, source and body of every thin-oxide device in the switch and its bootstrap, by
-# column. The thick-oxide helpers (clock inverters, XMB, XMT, XMS, XMG) are rated for 5 V and
-# left out. Each side's inner nodes are x<side>.<node>, "0" is ground.
-BOOTSTRAP_DEVICES = {
-    "msw": ("g", "in", "h", "b"),
-    "md": ("clkb", "h", "h", "h"),
-    "mi": ("g", "in", "b", "b"),
-}
-INNER_NODES = ("g", "t", "b", "p", "h", "clkb")
 PREAMPS = range(1, 16)
 WINDOW_COLUMNS = (["v(clke)"] + [f"v(r{tap})" for tap in range(1, 16)]
                   + [f"v(op{k})" for k in PREAMPS] + [f"v(on{k})" for k in PREAMPS])
-SIDES = {"p": "vip", "n": "vin"}
 
 
 def record_falls(falls):
@@ -65,29 +56,9 @@ def settle_time(time, difference, falls, rises, scale):
     return worst
 
 
-def oxide_peak(table):
-    """Largest gate-to-drain, gate-to-source or gate-to-body voltage over the run, both sides."""
-    peak = 0.0
-    for side, pin in SIDES.items():
-        def node(name):
-            if name == "0":
-                return 0.0
-            if name in INNER_NODES:
-                return table[f"v(xt{side}.{name})"]
-            if name == "in":
-                return table[f"v({pin})"]
-            return table[f"v({name})"]
-
-        for gate, drain, source, body in BOOTSTRAP_DEVICES.values():
-            for other in (drain, source, body):
-                peak = max(peak, float(np.max(np.abs(node(gate) - node(other)))))
-    return peak
-
-
 def measure():
     folder = run_dir()
     columns = ["time", "v(vop)", "v(von)", "v(vip)", "v(vin)", "v(clk)", "v(r0)", "v(r16)", "v(vddth)"]
-    columns += [f"v(xt{side}.{name})" for side in SIDES for name in INNER_NODES]
     columns += WINDOW_COLUMNS
     table = read_table(folder / "th_tran.txt", columns)
     figures = read_figures(folder / "run.log")
@@ -117,6 +88,8 @@ def measure():
     error, settle, margin = front_window(time, difference, thresholds, stage2, span / 8,
                                          held, instants, rises)
     delay = np.mean(instants - held)
+    # the deck's input is x(t) = 0.4 sin(w t), with no phase
+    aperture = sampling_delay(held, samples, INPUT_HZ)
     signal, distortion = signal_and_noise(samples, SIGNAL_BIN)
     noise = figures["onoise_total"]
 
@@ -124,9 +97,9 @@ def measure():
     emit("noise_uv", noise * scale * 1e6)
     emit("sndr_with_noise_db", 10 * np.log10(signal / (distortion + noise**2)))
     emit("settle_ns", settle_time(time, difference, falls, rises, scale) * 1e9)
-    emit("oxide_peak_v", oxide_peak(table))
     emit("follower_gain", span / REFERENCE_SPAN)
     emit("eval_delay_ns", delay * 1e9)
+    emit("aperture_ns", aperture * 1e9)
     emit("front_error_lsb", error)
     emit("front_settle_ns", settle * 1e9)
     emit("eval_margin_ns", margin * 1e9)

@@ -52,52 +52,6 @@ def test_settle_time_is_the_worst_cycle(order):
     assert th.settle_time(time, wave, falls, rises, 0.5) == pytest.approx(150e-12 * np.log(10), abs=3e-12)
 
 
-def quiet_table(length=50):
-    table = {"time": np.linspace(0, 1e-9, length), "v(vddth)": np.full(length, 1.98),
-             "v(clk)": np.zeros(length), "v(vip)": np.full(length, 1.1), "v(vin)": np.full(length, 1.1)}
-    for side in th.SIDES:
-        for name in th.INNER_NODES:
-            table[f"v(xt{side}.{name})"] = np.zeros(length)
-    return table
-
-
-@pytest.mark.parametrize("side", ["p", "n"])
-def test_oxide_peak_finds_the_gate_to_drain_stress(side):
-    table = quiet_table()
-    # boosted gate at 2.9 V while the hold node still sits at 0.8 V
-    table[f"v(xt{side}.g)"][20] = 2.9
-    table[f"v(xt{side}.h)"][:] = 0.8
-    table[f"v(xt{side}.t)"][20] = 2.9
-    for node in ("b", "p"):
-        table[f"v(xt{side}.{node})"][20] = 1.2
-    assert th.oxide_peak(table) == pytest.approx(2.1)
-
-
-def test_oxide_peak_sees_a_boosted_gate_over_a_dipping_plate():
-    table = quiet_table()
-    table["v(xtn.g)"][7] = 1.98
-    table["v(xtn.b)"][7] = -0.15
-    assert th.oxide_peak(table) == pytest.approx(2.13)
-
-
-def test_oxide_peak_leaves_out_the_thick_oxide_helpers():
-    # XMS and XMB are thick-oxide, so P at VDD over a plate 0.15 V under ground is not judged,
-    # and the peak is the quiet gate against the input
-    table = quiet_table()
-    table["v(xtn.p)"][:] = 1.98
-    table["v(xtn.b)"][7] = -0.15
-    assert th.oxide_peak(table) == pytest.approx(1.1)
-
-
-def test_dummy_gate_is_judged_against_its_own_well():
-    # CLKB 0.22 V over VDD in hold; the dummy's channel and well sit on H
-    table = quiet_table()
-    table["v(xtp.h)"][:] = 1.1
-    table["v(xtp.clkb)"][:] = 1.98
-    table["v(xtp.clkb)"][30] = 2.2
-    assert th.oxide_peak(table) == pytest.approx(1.1)
-
-
 def test_missing_waveform_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     (tmp_path / "run.log").write_text("onoise_total = 2e-4\n")
@@ -108,7 +62,6 @@ def test_missing_waveform_fails(tmp_path, monkeypatch):
 def test_missing_noise_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     names = ["time", "v(vop)", "v(von)", "v(vip)", "v(vin)", "v(clk)", "v(r0)", "v(r16)", "v(vddth)"]
-    names += [f"v(xt{side}.{name})" for side in th.SIDES for name in th.INNER_NODES]
     names += th.WINDOW_COLUMNS
     rows = "\n".join(" ".join("0" for _ in names) for _ in range(3))
     (tmp_path / "th_tran.txt").write_text(" ".join(names) + "\n" + rows + "\n")

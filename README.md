@@ -40,17 +40,18 @@ extracted with capacitance, in every bench that holds them, so those figures are
 | Largest duty step | at most 3% | 2.01% | 2.32% | 1.94% | extracted | met |
 | Smallest duty step | at least 0 | 0.90% | 0.45% | 1.73% | extracted | met |
 | CLKD rise inside the reset phase, worst DUTY code (own row) | at least 0.2 ns | 0.435 ns | 0.319 ns | 0.346 ns | extracted | met |
-| Decision kept when the input swings away as the hold ends (own row) | 1 | 1 | 0 | 1 | extracted | pending at ss_cold |
-| Evaluation edge inside the measured window (own row) | at least 0 ns | -0.176 ns | 0.017 ns | -0.228 ns | core extracted | pending |
+| Decision kept when the input swings away as the hold ends (own rows, split by corner) | 1 | 1 | 0 | 1 | extracted | met at tt and ff_hot, pending at ss_cold |
+| Evaluation edge inside the measured window (own rows, split by corner) | at least 0 ns | -0.176 ns | 0.017 ns | -0.228 ns | core extracted | met at ss_cold, pending at tt and ff_hot |
 | Worst DNL of the nominal clocked thresholds (own row) | at most 0.1 LSB | 0.037 LSB | 0.025 LSB | 0.048 LSB | core extracted | met |
-| Largest voltage across a thin oxide at 1.98 V (own row) | at most 1.98 V | 1.712 V | 1.778 V | 1.674 V | core extracted | met |
+| Largest voltage across a thin oxide at 1.98 V (own row) | at most 1.98 V | 1.743 V | 1.783 V | 1.695 V | schematic (oxide bench) | met |
 | Stage-1 time constant, mean of 30 samples at 1.62 V (own row) | at most 100 ps at tt | 171.4 ps | | | core extracted | pending |
 | SNDR from the model at the worst corner, model agreement, DUTY gain | | | | | | model not built |
 | Encoder bench, reset test, setup and hold slack, routing | | | | | | not built |
 
-The oxide row runs the th bench at 1.98 V at every corner. In the 30 linearity samples the worst
-DNL was 0.389 LSB and the worst INL 0.405 LSB, the slices added 1.8 mV rms at the input, and the
-stage-1 time constant ranged from 166.8 to 177.0 ps.
+The oxide row has since moved from the th bench to the oxide bench, and its figures are from
+`signoff sim` at 1.98 V on the commit that added that bench (see "Track-and-hold alone" below).
+In the 30 linearity samples the worst DNL was 0.389 LSB and the worst INL 0.405 LSB, the slices
+added 1.8 mV rms at the input, and the stage-1 time constant ranged from 166.8 to 177.0 ps.
 
 The power bench (tt, whole circuit converting the full-scale sine, averaged over 16 cycles after
 40 ns) gives each block's share:
@@ -78,7 +79,42 @@ A few more figures from the same run:
 | Ideal 4-bit quantiser on the sine's 64 samples | 25.27 dB | | |
 
 The track-and-hold noise is an estimate from `.noise` in track, printed by the th bench apart from
-its transient SNDR, since ngspice's devices are silent in a transient. The drawn slice is 512.6 um2
+its transient SNDR, since ngspice's devices are silent in a transient.
+
+### Track-and-hold alone
+
+The oxide bench (`bench/front.sp`) holds both track-and-hold sides with the ladder and the preamp
+array as their load, and estimates of the slices' input capacitance on the stage-2 outputs and of
+the adjuster's on CLK. It feeds the th deck's 64-sample full-scale record and then 32 samples at 20%
+overrange, so each side meets every sampling phase of the record at the larger amplitude too.
+`measure/front.py` reads `netlist/th.sp` for every thin-oxide device (nfet_01v8 and pfet_01v8 of
+any threshold, the followers included) and prints the largest voltage across any of their gate
+oxides, so a thin device drawn where a thick one belongs is judged as well. The planted fault
+`thin_recharge_device` draws XMT thin and reads 2.148, 2.160 and 2.137 V at tt, ss_cold and ff_hot.
+
+At 1.98 V the oxide bench reads 1.743, 1.783 and 1.695 V at tt, ss_cold and ff_hot, where the th
+deck at the same supply reads 1.712, 1.778 and 1.674 V. The peak is on the switch XMSW, gate to
+hold node, about 0.14 ns after CLK falls, when turning XMS off kicks the boosted gate up before XMG
+pulls it down. That kick lasts about 40 ps, so the deck limits its time step to 10 ps. At 20 ps the
+ss_cold figure read 11 mV lower, and 2.5 ps adds 4 mV. A run takes about one CPU minute.
+
+The same run gives the model its track-and-hold, from the hold-node difference, at each corner's
+own supply:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Sampling instant after CLK falls (`aperture_ns`) | 0.144 ns | 0.226 ns | 0.116 ns |
+| Gain, held value over input (`th_gain`) | 0.995 | 0.998 | 0.997 |
+| Third-order term over gain (`th_a3_per_v2`) | 0.039 /V2 | 0.053 /V2 | 0.059 /V2 |
+| Tracking time constant (`track_tau_ps`) | 86 ps | 109 ps | 76 ps |
+| Hold-node noise in track, from `.noise` (`noise_uv`) | 164 uV | 162 uV | 189 uV |
+| Largest thin-oxide voltage at this supply | 1.663 V | 1.697 V | 1.695 V |
+
+The held value at the end of each hold is fitted as a sine at the CLK falling edges, so it follows
+the input at the fall plus `aperture_ns`. The tracking time constant comes from the phase lag of
+the hold nodes 50 ps before CLK falls, not in the middle of the track: the switch turns on only
+0.35 to 0.85 ns into the 1.25 ns track (ff_hot to ss_cold), and at mid-track the hold nodes are
+still leaving the previous sample behind. The drawn slice is 512.6 um2
 and the drawn adjuster 16327 um2. In the same CI run `signoff run signoff/core.toml` ended SIGNOFF
 PASS, with `duty_step` at 2.01, 2.32 and 1.94% and `resolve_settle` at 1.026 ns at ss_cold on the
 extracted cells.
@@ -199,8 +235,9 @@ make test          # the measurement code's tests (pytest)
 ```
 
 `.ci/run` installs the Python packages, builds the encoder netlist, its Icarus image and the layout,
-runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`.
+runs `make test`, then runs `signoff run` on every configuration in `signoff/` side by side, each
+into its own log under `build/ci/` and its own `build/signoff/NAME/`. It prints both logs in the
+order of the configurations and then `signoff/pending`, and fails if either run fails.
 
 Two runs are too long for CI and are made by hand. `make crossings` runs each block's shortest bench
 at the crossings of the supply, temperature and process ranges and writes `doc/crossings.rst`.
