@@ -13,6 +13,10 @@ OVERRANGE = 1.2
 # bench/front.sp starts the overrange after 33 input cycles
 OVERRANGE_START = 33 / INPUT_HZ
 SETTLING_CYCLES = 4
+# bench/front.sp's clock source, PULSE(vdd 0 1.2n 50p 50p 1.2n 2.5n), crosses mid-supply 25 ps
+# into each fall
+SOURCE_FALL_S = 1.225e-9
+PERIOD_S = 2.5e-9
 HOLD_END_MARGIN = 50e-12
 TRACK_END_MARGIN = 50e-12
 AMPLITUDE_TOLERANCE = 0.01
@@ -211,6 +215,18 @@ def track_tau(instants, tracked, source, frequency):
     return float(np.tan(lag) / omega)
 
 
+def clock_lag(falls, first_fall, period):
+    """Mean delay of the CLK pin's falling edges behind its source's."""
+    falls = np.asarray(falls, dtype=float)
+    if falls.size == 0:
+        raise MeasureError("no falling clock edges")
+    cycles = np.round((falls - first_fall) / period)
+    lag = falls - (first_fall + cycles * period)
+    if np.any(np.abs(lag) > 0.25 * period):
+        raise MeasureError("the clock pin's edges are a quarter period or more from its source's")
+    return float(np.mean(lag))
+
+
 def check_source(times, source, amplitude):
     """The stimulus must be amplitude x sin(w t), as the model assumes."""
     a, b, _ = sine_fit(times, source(times), INPUT_HZ)
@@ -271,6 +287,7 @@ def measure():
     emit("th_a3_per_v2", cubic)
     emit("track_tau_ps", tau * 1e12)
     emit("noise_uv", figures["onoise_total"] * 1e6)
+    emit("clk_lag_ps", clock_lag(falls, SOURCE_FALL_S, PERIOD_S) * 1e12)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ import numpy as np
 
 from measure.codes import captured_codes, read_capture
 from measure.common import MeasureError, emit, main, read_figures, read_table, run_dir
-from measure import thresholds
+from measure import front, thresholds
 from measure.edges import crossings
 from measure.sine import INPUT_HZ, SIGNAL_BIN
 from measure.spectrum import RECORD_LENGTH, sndr_db
@@ -187,7 +187,8 @@ def parameters(figures, duty0=False):
     table = {
         "step_s": (STEP_S, "time step"),
         "period_s": (PERIOD_S, "bench clock"),
-        "clk_fall_s": (CLK_FALL_S, "bench clock"),
+        "clk_fall_s": (CLK_FALL_S + figure(figures, "front", "clk_lag_ps") * 1e-12,
+                       "bench clock and front.clk_lag_ps"),
         "clk_high_s": (CLK_HIGH_S, "bench clock"),
         "reset_s": (RESET_S, "bench reset"),
         "samples": (RECORD_SAMPLES, "record"),
@@ -257,12 +258,36 @@ def model_bench():
     emit("metastable_duty0", float(np.sum(run0.metastable)))
 
 
-def transistor_stage2(folder, sample_times):
-    """Stage-2 differentials of the whole-circuit run at each sample's evaluation edge and hold end."""
-    columns = ["time", "v(clk)", "v(xdut.xcore.clke)"]
+def read_stage2(folder):
+    columns = ["time", "v(clk)", "v(xdut.xcore.xthp.h)", "v(xdut.xcore.xthn.h)", "v(xdut.xcore.clke)"]
     for k in PREAMPS:
         columns += [f"v(xdut.xcore.op{k})", f"v(xdut.xcore.on{k})"]
-    table = read_table(folder / "sine_stage2.txt", columns)
+    return read_table(folder / "sine_stage2.txt", columns)
+
+
+def transistor_sampling(table, vdd):
+    """First CLK pin fall and the sampling instant after it, from the whole circuit's hold nodes."""
+    time = table["time"]
+    falls = crossings(time, table["v(clk)"], vdd / 2, "fall")
+    rises = crossings(time, table["v(clk)"], vdd / 2, "rise")
+    hold = table["v(xdut.xcore.xthp.h)"] - table["v(xdut.xcore.xthn.h)"]
+    holds = [(fall, rises[rises > fall][0] - front.HOLD_END_MARGIN)
+             for fall in falls[front.SETTLING_CYCLES:] if np.any(rises > fall)]
+    if len(holds) < 8:
+        raise MeasureError(f"{len(holds)} whole holds in the sine run, the fit needs 8")
+    hold_falls = np.array([fall for fall, _ in holds])
+    held = np.interp([end for _, end in holds], time, hold)
+
+    def source(instants):
+        return AMPLITUDE_V * np.sin(2 * np.pi * INPUT_HZ * instants)
+
+    aperture, _, _ = front.sampling_model(hold_falls, held, source, INPUT_HZ)
+    return float(falls[0]), aperture
+
+
+def transistor_stage2(folder, sample_times):
+    """Stage-2 differentials of the whole-circuit run at each sample's evaluation edge and hold end."""
+    table = read_stage2(folder)
     time = table["time"]
     level = float(os.environ.get("SIGNOFF_VDD", "0")) / 2
     if level <= 0:
@@ -285,9 +310,14 @@ def agreement_bench():
     folder = run_dir()
     figures = run_blocks(BLOCKS, folder, extra={"sine": SINE})
     working = parameters(figures)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # the transistors' own sampling instants, so only what follows the hold is compared
+    first_fall, aperture = transistor_sampling(read_stage2(folder / "sine"), vdd)
+    working["clk_fall_s"] = (first_fall, "sine, first CLK pin fall")
+    working["aperture_s"] = (aperture, "sine, hold nodes fitted at the hold ends")
     print_parameters(working, "working code")
 
-    vdd = float(os.environ["SIGNOFF_VDD"])
     sample_times, transistor = captured_codes(read_capture(folder / "sine" / "sine.txt"), vdd,
                                               WARMUP + RECORD_LENGTH)
     transistor = transistor[WARMUP:]
@@ -307,6 +337,8 @@ def agreement_bench():
           f"preamp {preamp + 1}")
 
     emit("error_db", abs(sndr - transistor_sndr))
+    emit("aperture_ns", aperture * 1e9)
+    emit("aperture_front_ns", figure(figures, "front", "aperture_ns"))
     emit("model_sndr_db", sndr)
     emit("transistor_sndr_db", transistor_sndr)
     emit("codes_differ", float(len(differ)))

@@ -15,7 +15,7 @@ def figures(**changes):
                        "stage1_tanh_limit_v": 0.3, "stage2_gain": 3.5, "stage2_tau_ps": 90.0,
                        "stage2_tanh_limit_v": 0.4},
         "front": {"th_gain": 0.99, "th_a3_per_v2": -0.01, "track_tau_ps": 40.0, "aperture_ns": 0.1,
-                  "noise_uv": 150.0},
+                  "noise_uv": 150.0, "clk_lag_ps": 15.0},
         "resolve": {"lock_ns": 0.2, "regen_tau_ps": 50.0, "settle_ns": 0.2 + 0.05 * math.log(10.0),
                     "eval_delay_ns": 0.97, "eval_high_ns": 1.4, "clkd_delay_ns": 0.39,
                     "dclk_delay_ns": 0.5, "eval_delay_duty0_ns": 0.96, "eval_high_duty0_ns": 1.25,
@@ -41,6 +41,7 @@ def test_parameters_scale_units_and_sources():
     assert table["threshold15_v"][0] == pytest.approx(0.35)
     assert table["eval_high_s"][0] == pytest.approx(1.4e-9)
     assert table["aperture_s"][1] == "front.aperture_ns"
+    assert table["clk_fall_s"][0] == pytest.approx(1.29e-9)
 
 
 def test_vref_puts_the_10mv_decision_at_the_settling_time():
@@ -168,3 +169,29 @@ def test_link_cosim_needs_the_image(tmp_path):
     lines = [f'.model logic d_cosim simulation="ivlng" sim_args=["{tmp_path}/none.vvp"]']
     with pytest.raises(MeasureError):
         driver.link_cosim(lines, tmp_path)
+
+
+def sampled_table(aperture, first_fall=1.29e-9):
+    """CLK high for the first half of each period and hold nodes that hold 0.4 sin(w (fall + aperture))."""
+    time = np.arange(0, 60e-9, 5e-12)
+    phase = ((time - first_fall) % 2.5e-9) / 2.5e-9
+    clk = np.where(phase < 0.5, 0.0, 1.8)
+    falls = first_fall + 2.5e-9 * np.floor((time - first_fall) / 2.5e-9)
+    value = 0.4 * np.sin(2 * np.pi * 193.75e6 * (falls + aperture))
+    held = np.where((time >= first_fall) & (phase < 0.5), value, 0.4 * np.sin(2 * np.pi * 193.75e6 * time))
+    return {"time": time, "v(clk)": clk, "v(xdut.xcore.xthp.h)": 1.1 + held / 2, "v(xdut.xcore.xthn.h)": 1.1 - held / 2}
+
+
+@pytest.mark.parametrize("aperture", [0.15e-9, -0.05e-9])
+def test_transistor_sampling_finds_the_instant(aperture):
+    fall, found = driver.transistor_sampling(sampled_table(aperture), 1.8)
+    # the square clock's crossing lands half a time step late, and the instant stays put
+    assert fall == pytest.approx(1.29e-9, abs=3e-12)
+    assert fall + found == pytest.approx(1.29e-9 + aperture, abs=1e-12)
+
+
+def test_transistor_sampling_needs_holds():
+    table = sampled_table(0.1e-9)
+    short = {name: values[:1200] for name, values in table.items()}
+    with pytest.raises(MeasureError):
+        driver.transistor_sampling(short, 1.8)

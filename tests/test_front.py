@@ -157,3 +157,18 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
     write_run(tmp_path, front.COLUMNS)
     with pytest.raises(MeasureError, match="missing"):
         front.measure()
+
+
+def test_clock_lag_is_the_pin_behind_its_source():
+    from measure.front import clock_lag
+    falls = 1.225e-9 + np.arange(10) * 2.5e-9 + 14e-12
+    assert clock_lag(falls, 1.225e-9, 2.5e-9) == pytest.approx(14e-12)
+    assert clock_lag(falls - 28e-12, 1.225e-9, 2.5e-9) == pytest.approx(-14e-12)
+
+
+def test_clock_lag_refuses_a_missing_or_shifted_clock():
+    from measure.front import clock_lag
+    with pytest.raises(MeasureError):
+        clock_lag([], 1.225e-9, 2.5e-9)
+    with pytest.raises(MeasureError):
+        clock_lag(1.225e-9 + np.arange(4) * 2.5e-9 + 1.0e-9, 1.225e-9, 2.5e-9)
