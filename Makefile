@@ -56,7 +56,7 @@ model-records: encoder layout
 	signoff sim signoff/jarf.toml model -j $(JOBS) --out build/records/model
 	signoff sim signoff/jarf.toml duty --corner ss_cold --out build/records/duty
 	signoff sim signoff/jarf.toml agreement --corner ss_cold --out build/records/agreement
-	$(PYTHON) -m model.records --commit $$(git rev-parse --short HEAD)
+	$(PYTHON) -m model.records --jobs $(JOBS) --commit $$(git rev-parse --short HEAD)
 
 signoff: encoder layout
 	signoff run signoff/jarf.toml

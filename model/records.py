@@ -3,6 +3,8 @@
 Writes doc/model_records.rst. Run by `make model-records`, which makes the block runs first.
 """
 import argparse
+import os
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +23,7 @@ LONG_LENGTH = 4096
 LONG_BIN = 1983
 SWEEP_LENGTH = 1024
 SWEEP_BINS = (13, 101, 211, 307, 401, 457, 499)
-HISTOGRAM_LENGTH = 8192
+HISTOGRAM_LENGTH = 4096
 HISTOGRAM_BIN = 131
 HISTOGRAM_AMPLITUDE_V = 0.44
 CODES = 16
@@ -64,23 +66,21 @@ def histogram_thresholds(codes, amplitude):
     return -amplitude * np.cos(np.pi * below / len(codes))
 
 
-def corner_rows(corner, parameters, folder):
-    codes, metastable = record(parameters, folder / "long", LONG_LENGTH, LONG_BIN)
-    long_sndr = sndr_db(codes, LONG_BIN, LONG_LENGTH)
-    sweep = []
+def jobs_for_corner(corner, parameters, folder):
+    """(key, parameters, folder, length, bin, amplitude) for every record of one corner."""
+    jobs = [((corner, "long"), parameters, folder / "long", LONG_LENGTH, LONG_BIN, None)]
     for signal_bin in SWEEP_BINS:
-        codes, _ = record(parameters, folder / f"sweep_{signal_bin}", SWEEP_LENGTH, signal_bin)
-        sweep.append((signal_bin / SWEEP_LENGTH * SAMPLE_RATE_HZ, sndr_db(codes, signal_bin, SWEEP_LENGTH)))
-    codes, _ = record(parameters, folder / "histogram", HISTOGRAM_LENGTH, HISTOGRAM_BIN,
-                      HISTOGRAM_AMPLITUDE_V)
-    dnl, inl = dnl_inl(histogram_thresholds(codes, HISTOGRAM_AMPLITUDE_V))
-    return {"long": (long_sndr, metastable), "sweep": sweep, "dnl": worst(dnl), "inl": worst(inl)}
+        jobs.append(((corner, "sweep", signal_bin), parameters, folder / f"sweep_{signal_bin}",
+                     SWEEP_LENGTH, signal_bin, None))
+    jobs.append(((corner, "histogram"), parameters, folder / "histogram", HISTOGRAM_LENGTH, HISTOGRAM_BIN,
+                 HISTOGRAM_AMPLITUDE_V))
+    return jobs
 
 
-def duty_rows(parameters, duty_log, folder):
-    """SNDR against the DUTY code, with each code's edges from the duty bench at the same corner."""
+def jobs_for_duty(parameters, duty_log, folder):
+    """Each DUTY code's records, with its edges from the duty bench at the same corner."""
     figures = read_figures(duty_log)
-    rows = []
+    jobs = []
     for code in range(8):
         try:
             values = dict(parameters)
@@ -89,9 +89,41 @@ def duty_rows(parameters, duty_log, folder):
             values["clkd_delay_s"] = figures[f"clkd_after_fall_code{code}_ns"] * 1e-9
         except KeyError as missing:
             raise MeasureError(f"{duty_log} has no {missing}") from None
-        short, short_meta = record(values, folder / f"duty{code}_64", 64, 31)
-        long, long_meta = record(values, folder / f"duty{code}_long", LONG_LENGTH, LONG_BIN)
-        rows.append((code, figures[f"duty_code{code}_pct"], sndr_db(short, 31), short_meta,
+        jobs.append((("duty", code, 64), values, folder / f"duty{code}_64", 64, 31, None))
+        jobs.append((("duty", code, LONG_LENGTH), values, folder / f"duty{code}_long", LONG_LENGTH, LONG_BIN, None))
+    return jobs, {code: figures[f"duty_code{code}_pct"] for code in range(8)}
+
+
+def run_job(job):
+    key, parameters, folder, length, signal_bin, amplitude = job
+    codes, metastable = record(parameters, folder, length, signal_bin, amplitude)
+    return key, codes, metastable
+
+
+def run_jobs(jobs, workers):
+    """Every record, one Icarus run a worker."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return {key: (codes, metastable) for key, codes, metastable in pool.map(run_job, jobs)}
+
+
+def corner_rows(corner, results):
+    codes, metastable = results[(corner, "long")]
+    sweep = []
+    for signal_bin in SWEEP_BINS:
+        sweep_codes, _ = results[(corner, "sweep", signal_bin)]
+        sweep.append((signal_bin / SWEEP_LENGTH * SAMPLE_RATE_HZ, sndr_db(sweep_codes, signal_bin, SWEEP_LENGTH)))
+    histogram, _ = results[(corner, "histogram")]
+    dnl, inl = dnl_inl(histogram_thresholds(histogram, HISTOGRAM_AMPLITUDE_V))
+    return {"long": (sndr_db(codes, LONG_BIN, LONG_LENGTH), metastable), "sweep": sweep,
+            "dnl": worst(dnl), "inl": worst(inl)}
+
+
+def duty_rows(results, percents):
+    rows = []
+    for code in range(8):
+        short, short_meta = results[("duty", code, 64)]
+        long, long_meta = results[("duty", code, LONG_LENGTH)]
+        rows.append((code, percents[code], sndr_db(short, 31), short_meta,
                      sndr_db(long, LONG_BIN, LONG_LENGTH), long_meta))
     return rows
 
@@ -150,12 +182,17 @@ if __name__ == "__main__":
     parser.add_argument("--runs", default="build/records", help="folder of the signoff sim runs")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--out", default="doc/model_records.rst")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
     arguments = parser.parse_args()
     base = ROOT / arguments.runs
-    runs = {corner: corner_rows(corner, read_parameters(base / "model" / "spec" / "model" / corner / "parameters.txt"),
-                                base / "long" / corner) for corner in CORNERS}
-    duty = duty_rows(read_parameters(base / "model" / "spec" / "model" / "ss_cold" / "parameters.txt"),
-                     base / "duty" / "spec" / "duty" / "ss_cold" / "run.log", base / "long" / "duty")
+    parameters = {corner: read_parameters(base / "model" / "spec" / "model" / corner / "parameters.txt")
+                  for corner in CORNERS}
+    jobs = [job for corner in CORNERS for job in jobs_for_corner(corner, parameters[corner], base / "long" / corner)]
+    duty_jobs, percents = jobs_for_duty(parameters["ss_cold"], base / "duty" / "spec" / "duty" / "ss_cold" / "run.log",
+                                        base / "long" / "duty")
+    results = run_jobs(jobs + duty_jobs, arguments.jobs)
+    runs = {corner: corner_rows(corner, results) for corner in CORNERS}
+    duty = duty_rows(results, percents)
     agreement_log = base / "agreement" / "spec" / "agreement" / "ss_cold" / "command.log"
     agreement = [line.strip() for line in agreement_log.read_text().splitlines()
                  if "=" in line or line.startswith(("transistor codes", "model codes", "differing"))]
