@@ -140,7 +140,9 @@ second reading of the plan and the specification, in which nothing was simulated
        cost the converter 4.7 dB.
      - The model must take the 15 nominal clocked thresholds of each corner from the
        thresholds bench.
-     - Open, because the model is not built yet (signoff/pending, row ``model``).
+     - ``model`` at every corner runs the ``nominal`` thresholds deck at that corner and prints
+       each of the 15 clocked thresholds it hands the model (RV11). The planted fault
+       ``ladder_segment_long`` moves them and fails ``model_sndr``.
 
 Review of the first cut
 -----------------------
@@ -180,7 +182,9 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - A model whose comparator decides on the held value alone can pass at ss_cold while the
        transistors lose decisions to the next sample.
      - The model's comparator must integrate until a lock time taken from resolve's swing case.
-     - Open: the model is not built yet (signoff/pending, row ``model``).
+     - ``model`` at every corner, whose comparator averages its input over the lock time that
+       ``resolve`` prints at that corner (RV11). The model against a whole-circuit sine at
+       ss_cold, code by code, is in doc/model_records.rst (``make model-records``).
    * - DR14
      - costs CI time
      - The core, resolve at every corner, the nominal thresholds and the faults add about 100
@@ -281,8 +285,9 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
 Review of the drawn core
 ------------------------
 
-The drawn core's figures were read against the plan once more. The rows below are the findings
-whose fixes are in place, each with the run that covers it.
+The drawn core's figures were read against the plan once more, and DR16 to DR20 are the faults
+found there. RV10 and RV11 are the repairs that followed, each with the run that covers it.
+Figures are from ``signoff sim`` runs unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -293,24 +298,73 @@ whose fixes are in place, each with the run that covers it.
      - Failing case
      - Fix
      - Covered by
+   * - DR16
+     - blocks a row
+     - ``eval_margin`` and the swing case at ss_cold need the stage-2 settling (1.182 ns after
+       CLK falls), the slice's lock time and half a DELAY step inside the 1.25 ns hold. The lock
+       time is now measured: 0.243, 0.336 and 0.197 ns at tt, ss_cold and ff_hot (``resolve``),
+       so the budget at ss_cold is 1.182 + 0.336 + 0.06 = 1.58 ns.
+     - Open. The budget and its options come with the repair of the evaluation window.
+     - ``th`` and ``resolve`` at every corner; ``eval_margin_typical_fast`` and
+       ``resolve_swing_slow`` in signoff/pending.
    * - DR17
      - hides faults
      - A pending row covers all its corners. ``eval_margin`` is met at ss_cold (+0.017 ns) and
        ``resolve_swing`` at tt and ff_hot, but a change that broke them there would not fail CI.
-     - Each is split by corner into a row at the corners where it is met, which gates, and a row
-       at the others, which stays in ``signoff/pending``: ``eval_margin_slow`` (ss_cold) and
+       The window also closes at the hold end, not at the hold end less the lock time.
+     - Each row is split by corner into a row at the corners where it is met, which gates, and a
+       row at the others, which stays in ``signoff/pending``: ``eval_margin_slow`` (ss_cold) and
        ``eval_margin_typical_fast`` (pending), ``resolve_swing_typical_fast`` and
-       ``resolve_swing_slow`` (pending).
+       ``resolve_swing_slow`` (pending). The lock-aware window is open with DR16.
      - ``th`` and ``resolve`` at every corner, under the split rows.
+   * - DR18
+     - misleads the model
+     - Preamp stages with a gain and a time constant alone cannot slew, the lock time was only
+       bounded, and an SNDR comparison cannot see dynamics at tt, where both sit near the ideal
+       quantiser.
+     - Each model stage has a gain, a time constant and a tanh limit. ``resolve`` prints the lock
+       time and the regeneration time constant, ``th`` and the oxide deck the sampling instant.
+       ``agreement`` prints the codes in which the model and the whole circuit differ and the
+       stage-2 value of one named sample at the edge and the hold end from both.
+     - ``agreement`` at tt: 0.62 dB apart, and 10 of 64 codes differ, so the own row
+       ``agreement_codes`` is pending (doc/failures.rst, "Model codes differ from the
+       transistors' near thresholds").
+   * - DR19
+     - hides faults
+     - The ramp's levels settle before the hold, and the sine is counted at tt only, so no row
+       sees a decision lost to an unsettled front end at ss_cold or ff_hot.
+     - Open. Decision counts in the th deck come with the repair of the evaluation window.
+     - none yet
    * - DR20
      - costs CI time
      - CI took 71 minutes and 412 CPU minutes on 8 cores (commit 1258223). The oxide row alone
        reran the whole th deck at 1.98 V at every corner (about 39 job minutes), the planted th
        fault reran it three times more (about 27), and the two configurations ran one after the
        other.
-     - The oxide row runs on the oxide bench, about one CPU minute a corner, and the th bench
-       runs only at each corner's own supply. The planted circuit fault aims at the oxide row.
-       ``.ci/run`` runs both configurations side by side, each in its own
-       ``build/signoff/NAME``.
-     - CI's own timing, not yet measured with these changes.
-
+     - See RV10. What is left is the 30 thresholds samples on the extracted slices, the ramp and
+       the duty deck, which come with the CI work that follows.
+     - CI's own timing, in DR14.
+   * - RV10
+     - costs CI time
+     - Covers DR20.
+     - The oxide row runs on the oxide deck (``bench/front.sp``, both track-and-hold sides with
+       the ladder and the preamp array as their load), about one CPU minute a corner, and the th
+       bench runs only at each corner's own supply. At 1.98 V the oxide deck reads 1.743, 1.783
+       and 1.695 V at tt, ss_cold and ff_hot, and the th deck 1.712, 1.778 and 1.674 V on the
+       same netlist, so the new figure is the higher one at every corner. The planted circuit
+       fault ``thin_recharge_device`` aims at the oxide row, and ``.ci/run`` runs both
+       configurations side by side, each in its own ``build/signoff/NAME``.
+     - ``oxide`` at every corner at 1.98 V; CI's own timing in DR14.
+   * - RV11
+     - blocks a row
+     - Covers SR3, DR12 and DR18: ``model_sndr``, ``model_agreement`` and ``duty_gain`` had no
+       bench.
+     - ``model/jarf.sv`` is a real-number model run in Icarus around ``rtl/encoder.sv``.
+       ``model/driver.py`` runs the ``nominal`` thresholds, oxide and resolve decks at signoff's
+       corner through its header and netlist (the extracted slice and adjuster), prints every
+       parameter with the block figure it comes from, and runs the model at the working code and
+       at DUTY 0. ``agreement`` runs the whole-circuit sine deck beside them and drives the
+       model with the sine run's own CLK falls and sampling instant.
+     - ``model`` at every corner (``model_sndr``, stretch row ``duty_gain``), ``agreement`` at tt
+       (``model_agreement``, own row ``agreement_codes``), the planted fault
+       ``ladder_segment_long``, and ``make model-records`` (doc/model_records.rst).

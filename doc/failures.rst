@@ -502,3 +502,33 @@ stage-1 gain, which rises with the load resistors. This is read from the crossin
 figures; no deck has been run to confirm it, and the front end has not been changed for it,
 because every change there would void the 300-sample linearity run. It is listed in
 signoff/pending.
+
+Model codes differ from the transistors' near thresholds (open)
+----------------------------------------------------------------
+
+The first agreement run at tt gave 15 of the 64 codes different from the whole circuit's, every
+one by a single code, while the two SNDRs were 0.2 dB apart. Two causes were in the sampling
+instant. The model's CLK fell at the bench source's crossing, 15 ps ahead of the CLK pin, which
+the source impedance and the pin's load delay, and the transistor codes fitted best to an ideal
+quantiser 150 ps after the pin's fall, where the model's fitted 125 ps. The model bench now
+places CLK at the source crossing plus the pin lag that the oxide deck measures
+(``clk_lag_ps``), and the agreement bench drives the model with the whole circuit's own CLK falls
+and the sampling instant fitted to its own hold nodes (145 ps at tt, against 144 ps from the
+oxide deck). That left 10 codes different.
+
+The rest is in the preamps. We ran the model's stage equations in Python on the whole circuit's
+hold-node waveform and set them beside its stage-2 outputs. The model's stage 2 leaves the rail
+as soon as the hold starts and closes on its final value along the tail of two cascaded poles
+(168 and 263 ps, the small-signal -3 dB points), while the transistors' stage 2 stays near its
+rail about 0.2 ns longer and then crosses nearly twice as fast. For a held input 5 mV below
+threshold 2, the transistors read +4 mV at the evaluation edge and -34 mV 0.16 ns later, the
+stage equations +57 and +18 mV, so the slice's integration over its lock time decides the other
+way. Every differing code is a held input within 8 mV of a threshold. On the same record, run
+outside CI, a stage-1 time constant from the phase at low frequency (148 ps) with the stage-2
+time constant of an AC run with the slices powered (246 ps) gave 7 different codes, and so did a
+stage-2 limit of 0.4 V, about the swing that the th deck sees. Neither was taken, because no
+block deck measures those figures as it stands. The thresholds deck's AC run has the slices'
+supply at 0 V, as its DC sweep needs. The stage-2 model needs the large-signal
+recovery of the real stage, whose discharging side is pulled down by its bleed as well as its load
+resistor, before it can follow the transistors code by code. The own row ``agreement_codes`` stays
+in signoff/pending with 10 of 64.

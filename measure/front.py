@@ -215,6 +215,23 @@ def track_tau(instants, tracked, source, frequency):
     return float(np.tan(lag) / omega)
 
 
+def held_values(time, hold, falls, rises, stop):
+    """CLK falls and the value held at the end of each whole hold after the settling cycles.
+
+    A hold counts when the CLK rise that ends it comes no later than stop, and it is read just
+    before that rise.
+    """
+    holds = []
+    for fall in falls[SETTLING_CYCLES:]:
+        later = rises[rises > fall]
+        if later.size and later[0] <= stop:
+            holds.append((fall, later[0] - HOLD_END_MARGIN))
+    if len(holds) < 8:
+        raise MeasureError(f"{len(holds)} whole holds after the settling cycles, the fits need 8")
+    hold_falls = np.array([fall for fall, _ in holds])
+    return hold_falls, np.interp([end for _, end in holds], time, hold)
+
+
 def clock_lag(falls, first_fall, period):
     """Mean delay of the CLK pin's falling edges behind its source's."""
     falls = np.asarray(falls, dtype=float)
@@ -255,16 +272,7 @@ def measure():
     def source(instants):
         return np.interp(instants, time, input_difference)
 
-    # full-scale holds after the settling cycles, each read just before CLK rises
-    holds = []
-    for fall in falls[SETTLING_CYCLES:]:
-        later = rises[rises > fall]
-        if later.size and later[0] <= OVERRANGE_START:
-            holds.append((fall, later[0] - HOLD_END_MARGIN))
-    if len(holds) < 8:
-        raise MeasureError(f"{len(holds)} full-scale holds after the settling cycles, the fits need 8")
-    hold_falls = np.array([fall for fall, _ in holds])
-    held = np.interp([end for _, end in holds], time, hold)
+    hold_falls, held = held_values(time, hold, falls, rises, OVERRANGE_START)
 
     # The switch conducts only 0.35 to 0.85 ns into the 1.25 ns track (ff_hot to ss_cold), and
     # the hold nodes shake off the previous sample some 0.3 ns later, so the middle of the track

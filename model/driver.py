@@ -271,12 +271,7 @@ def transistor_sampling(table, vdd):
     falls = crossings(time, table["v(clk)"], vdd / 2, "fall")
     rises = crossings(time, table["v(clk)"], vdd / 2, "rise")
     hold = table["v(xdut.xcore.xthp.h)"] - table["v(xdut.xcore.xthn.h)"]
-    holds = [(fall, rises[rises > fall][0] - front.HOLD_END_MARGIN)
-             for fall in falls[front.SETTLING_CYCLES:] if np.any(rises > fall)]
-    if len(holds) < 8:
-        raise MeasureError(f"{len(holds)} whole holds in the sine run, the fit needs 8")
-    hold_falls = np.array([fall for fall, _ in holds])
-    held = np.interp([end for _, end in holds], time, hold)
+    hold_falls, held = front.held_values(time, hold, falls, rises, time[-1])
 
     def source(instants):
         return AMPLITUDE_V * np.sin(2 * np.pi * INPUT_HZ * instants)
