@@ -52,10 +52,11 @@ yield300: encoder
 
 # outside CI: long model records at every corner, SNDR against the DUTY code at ss_cold, and the
 # model against the whole circuit at ss_cold, into doc/model_records.rst
+# signoff sim exits non-zero on a missed row, and the report records misses too, so make goes on.
 model-records: encoder layout
-	signoff sim signoff/jarf.toml model -j $(JOBS) --out build/records/model
-	signoff sim signoff/jarf.toml duty --corner ss_cold --out build/records/duty
-	signoff sim signoff/jarf.toml agreement --corner ss_cold --out build/records/agreement
+	-signoff sim signoff/jarf.toml model -j $(JOBS) --out build/records/model
+	-signoff sim signoff/jarf.toml duty --corner ss_cold --out build/records/duty
+	-signoff sim signoff/jarf.toml agreement --corner ss_cold --out build/records/agreement
 	$(PYTHON) -m model.records --jobs $(JOBS) --commit $$(git rev-parse --short HEAD)
 
 signoff: encoder layout
