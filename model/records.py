@@ -77,9 +77,10 @@ def jobs_for_corner(corner, parameters, folder):
     return jobs
 
 
-def jobs_for_duty(parameters, duty_log, folder):
+def jobs_for_duty(parameters, duty_run, folder):
     """Each DUTY code's records, with its edges from the duty bench at the same corner."""
-    figures = read_figures(duty_log)
+    figures = read_figures(duty_run / "run.log")
+    figures.update(read_figures(duty_run / "post.log"))
     jobs = []
     for code in range(8):
         try:
@@ -88,7 +89,7 @@ def jobs_for_duty(parameters, duty_log, folder):
             values["eval_high_s"] = figures[f"duty_code{code}_pct"] / 100 * parameters["period_s"]
             values["clkd_delay_s"] = figures[f"clkd_after_fall_code{code}_ns"] * 1e-9
         except KeyError as missing:
-            raise MeasureError(f"{duty_log} has no {missing}") from None
+            raise MeasureError(f"the duty run in {duty_run} printed no {missing}") from None
         jobs.append((("duty", code, 64), values, folder / f"duty{code}_64", 64, 31, None))
         jobs.append((("duty", code, LONG_LENGTH), values, folder / f"duty{code}_long", LONG_LENGTH, LONG_BIN, None))
     return jobs, {code: figures[f"duty_code{code}_pct"] for code in range(8)}
@@ -189,7 +190,7 @@ if __name__ == "__main__":
     parameters = {corner: read_parameters(base / "model" / "spec" / "model" / corner / "parameters.txt")
                   for corner in CORNERS}
     jobs = [job for corner in CORNERS for job in jobs_for_corner(corner, parameters[corner], base / "long" / corner)]
-    duty_jobs, percents = jobs_for_duty(parameters["ss_cold"], base / "duty" / "spec" / "duty" / "ss_cold" / "run.log",
+    duty_jobs, percents = jobs_for_duty(parameters["ss_cold"], base / "duty" / "spec" / "duty" / "ss_cold",
                                         base / "long" / "duty")
     results = run_jobs(jobs + duty_jobs, arguments.jobs)
     runs = {corner: corner_rows(corner, results) for corner in CORNERS}
