@@ -192,13 +192,20 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - The ramp and sine run the synthesised encoder in Icarus through ``d_cosim`` (DR8's step),
        and power keeps it on transistors. The ramp at tt then took 7.5 minutes, where it took
        12.9 on transistors.
-     - CI's own timing: ``.ci/run`` on a clean clone of e82ba2e on 8 cores took 102.5 minutes
+     - CI's own timing: ``.ci/run`` on a clean clone of 509d267 with an empty HOME, on 8 cores
+       with nothing else running, took 49.2 minutes and 340 CPU minutes (338 user, 1.8 system),
+       against 71 minutes and 412 CPU minutes on 1258223, though the model and agreement benches
+       and the model fault are new (RV10, RV11). The two configurations ran side by side:
+       core.toml's benches took 625 s, jarf.toml's rows 2643 s and its two planted faults 289 s.
+       The 30 linearity samples on the extracted slices are still the largest share, and the
+       agreement bench, started late, was the last job of the rows. Before that, ``.ci/run`` on
+       a clean clone of e82ba2e on 8 cores took 102.5 minutes
        and 512 CPU minutes (user time), while a niced crossings run and a niced 300-sample
        thresholds run shared the cores for all of it. core.toml's benches took 8.9 minutes,
        jarf.toml's rows 75.5 and its planted th fault 17.8. The 30 linearity samples on the
        extracted slices are the largest share. Earlier runs took 95 minutes and 442 CPU minutes
        (a347b98, with the same two runs sharing) and 66 minutes and 389 CPU minutes (f5d15a8).
-       With the extracted core in every bench, CI is well over its 30-minute aim.
+       CI is still over its 30-minute aim.
    * - DR15
      - blocks a row
      - The double-tail slice had an offset of 141 mV sigma at its own input (sixteen mismatch

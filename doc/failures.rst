@@ -530,5 +530,6 @@ stage-2 limit of 0.4 V, about the swing that the th deck sees. Neither was taken
 block deck measures those figures as it stands. The thresholds deck's AC run has the slices'
 supply at 0 V, as its DC sweep needs. The stage-2 model needs the large-signal
 recovery of the real stage, whose discharging side is pulled down by its bleed as well as its load
-resistor, before it can follow the transistors code by code. The own row ``agreement_codes`` stays
-in signoff/pending with 10 of 64.
+resistor, before it can follow the transistors code by code. At ss_cold (``make model-records``
+on commit 6175b6e) 14 of 64 codes differ and the two SNDRs are 0.49 dB apart. The own row
+``agreement_codes`` stays in signoff/pending with 10 of 64 at tt (CI on commit 509d267).

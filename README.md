@@ -19,11 +19,12 @@ IBIAS ─► bias ─► VBN, VBP (every block, the adjuster's starved stages to
 
 ## Results
 
-Every figure below was made by `signoff run` in `.ci/run` on a clean clone of commit e82ba2e. The
+Every figure below was made by `signoff run` in `.ci/run` on a clean clone of commit 509d267. The
 front end (th, ladder, preamp_array, bias) is simulated as hand-written schematics with junction
 areas and estimated wire loads. The slice and the adjuster are simulated as their drawn layouts,
 extracted with capacitance, in every bench that holds them, so those figures are marked
-"extracted". The real-number model does not exist yet.
+"extracted". Model figures come from the real-number model with parameters that its bench took
+from block decks at the same corner in the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -33,25 +34,28 @@ extracted with capacitance, in every bench that holds them, so those figures are
 | Power, every supply, reference and the bias current | at most 40 mW at tt | 36.49 mW | | | core extracted | met |
 | Track-and-hold SNDR, clocked and loaded as in the converter | at least 38 dB | 56.2 dB | 54.5 dB | 53.2 dB | core extracted | met |
 | Linearity yield, 30 mismatch samples at 1.62 V | at least 0.9 at tt | 1 (30 of 30) | | | core extracted | met |
-| First latch within 10% of the rails, 10 mV overdrive | at most 1.3 ns at ss_cold | 0.829 ns | 1.026 ns | 0.748 ns | core extracted | met |
-| Second latch holds the right decision, +10 and -10 mV | 1 at ss_cold | 1 | 1 | 1 | core extracted | met |
+| First latch within 10% of the rails, 10 mV overdrive | at most 1.3 ns at ss_cold | | 1.027 ns | | core extracted | met |
+| Second latch holds the right decision, +10 and -10 mV | 1 at ss_cold | | 1 | | core extracted | met |
 | Duty at DUTY 0 | at most 52% | 50.16% | 50.14% | 49.62% | extracted | met |
 | Duty at DUTY 7 | at least 58% | 62.79% | 63.40% | 62.61% | extracted | met |
 | Largest duty step | at most 3% | 2.01% | 2.32% | 1.94% | extracted | met |
 | Smallest duty step | at least 0 | 0.90% | 0.45% | 1.73% | extracted | met |
+| SNDR from the model, 64-sample record | at least 22 dB | 26.11 dB | 25.80 dB | 25.11 dB | model | met |
+| Model against the whole circuit, SNDR difference | at most 1.5 dB at tt | 0.62 dB | | | model and core extracted | met |
+| SNDR gain of the working DUTY code over DUTY 0, from the model (stretch) | at least 1.5 dB at ss_cold | | -0.40 dB | | model | missed, gates nothing |
+| Codes in which the model and the whole circuit differ (own row) | at most 2 of 64 at tt | 10 | | | model and core extracted | pending |
 | CLKD rise inside the reset phase, worst DUTY code (own row) | at least 0.2 ns | 0.435 ns | 0.319 ns | 0.346 ns | extracted | met |
 | Decision kept when the input swings away as the hold ends (own rows, split by corner) | 1 | 1 | 0 | 1 | extracted | met at tt and ff_hot, pending at ss_cold |
 | Evaluation edge inside the measured window (own rows, split by corner) | at least 0 ns | -0.176 ns | 0.017 ns | -0.228 ns | core extracted | met at ss_cold, pending at tt and ff_hot |
 | Worst DNL of the nominal clocked thresholds (own row) | at most 0.1 LSB | 0.037 LSB | 0.025 LSB | 0.048 LSB | core extracted | met |
-| Largest voltage across a thin oxide at 1.98 V (own row) | at most 1.98 V | 1.743 V | 1.783 V | 1.695 V | schematic (oxide bench) | met |
+| Largest voltage across a thin oxide at 1.98 V, oxide bench (own row) | at most 1.98 V | 1.743 V | 1.783 V | 1.695 V | schematic | met |
 | Stage-1 time constant, mean of 30 samples at 1.62 V (own row) | at most 100 ps at tt | 171.4 ps | | | core extracted | pending |
-| SNDR from the model at the worst corner, model agreement, DUTY gain | | | | | | model not built |
 | Encoder bench, reset test, setup and hold slack, routing | | | | | | not built |
 
-The oxide row has since moved from the th bench to the oxide bench, and its figures are from
-`signoff sim` at 1.98 V on the commit that added that bench (see "Track-and-hold alone" below).
 In the 30 linearity samples the worst DNL was 0.389 LSB and the worst INL 0.405 LSB, the slices
-added 1.8 mV rms at the input, and the stage-1 time constant ranged from 166.8 to 177.0 ps.
+added 1.9 mV rms at the input, and the stage-1 time constant ranged from 166.8 to 177.0 ps. The planted faults were all caught in the same run:
+`thin_recharge_device` (oxide row) and `ladder_segment_long` (model row) in `signoff/jarf.toml`,
+and `straight_input_pair` (LVS) in `signoff/core.toml`.
 
 The power bench (tt, whole circuit converting the full-scale sine, averaged over 16 cycles after
 40 ns) gives each block's share:
@@ -73,13 +77,22 @@ A few more figures from the same run:
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Evaluation edge after CLK falls (th) | 0.975 ns | 1.200 ns | 0.882 ns |
+| Sampling instant after CLK falls, follower outputs (th) | 0.141 ns | 0.221 ns | 0.114 ns |
 | Stage-2 outputs within 0.1 LSB after CLK falls (th) | 1.151 ns | 1.182 ns | 1.110 ns |
 | Worst stage-2 error at the edge, input-referred (th) | 0.57 LSB | 0.08 LSB | 0.82 LSB |
+| Slice lock time after its edge (resolve) | 0.243 ns | 0.336 ns | 0.197 ns |
+| First-latch regeneration time constant (resolve) | 92 ps | 114 ps | 74 ps |
+| First latch within 10% of the rails, 10 mV (resolve) | 0.829 ns | 1.027 ns | 0.748 ns |
+| CLKE high at the working code and at DUTY 0 (resolve) | 1.419 and 1.252 ns | 1.431 and 1.253 ns | 1.425 and 1.239 ns |
 | Track-and-hold noise, estimate from .noise (th) | 260 uV | 237 uV | 294 uV |
+| Model SNDR at DUTY 0 (model) | 26.11 dB | 26.21 dB | 25.04 dB |
 | Ideal 4-bit quantiser on the sine's 64 samples | 25.27 dB | | |
 
 The track-and-hold noise is an estimate from `.noise` in track, printed by the th bench apart from
-its transient SNDR, since ngspice's devices are silent in a transient.
+its transient SNDR, since ngspice's devices are silent in a transient. The drawn slice is 512.6 um2
+and the drawn adjuster 16327 um2. In the same CI run `signoff run signoff/core.toml` ended SIGNOFF
+PASS, with `duty_step` at 2.01, 2.32 and 1.94% and `resolve_settle` at 1.027 ns at ss_cold on the
+extracted cells.
 
 ### Track-and-hold alone
 
@@ -90,16 +103,18 @@ overrange, so each side meets every sampling phase of the record at the larger a
 `measure/front.py` reads `netlist/th.sp` for every thin-oxide device (nfet_01v8 and pfet_01v8 of
 any threshold, the followers included) and prints the largest voltage across any of their gate
 oxides, so a thin device drawn where a thick one belongs is judged as well. The planted fault
-`thin_recharge_device` draws XMT thin and reads 2.148, 2.160 and 2.137 V at tt, ss_cold and ff_hot.
+`thin_recharge_device` draws XMT thin, and `signoff sim` on a patched copy read 2.148, 2.160 and
+2.137 V at tt, ss_cold and ff_hot.
 
 At 1.98 V the oxide bench reads 1.743, 1.783 and 1.695 V at tt, ss_cold and ff_hot, where the th
-deck at the same supply reads 1.712, 1.778 and 1.674 V. The peak is on the switch XMSW, gate to
-hold node, about 0.14 ns after CLK falls, when turning XMS off kicks the boosted gate up before XMG
-pulls it down. That kick lasts about 40 ps, so the deck limits its time step to 10 ps. At 20 ps the
-ss_cold figure read 11 mV lower, and 2.5 ps adds 4 mV. A run takes about one CPU minute.
+deck at the same supply read 1.712, 1.778 and 1.674 V (`signoff sim` on commit 1258223, whose
+track-and-hold is the same). The peak is on the switch XMSW, gate to hold node, about 0.14 ns after
+CLK falls, when turning XMS off kicks the boosted gate up before XMG pulls it down. That kick lasts
+about 40 ps, so the deck limits its time step to 10 ps. At 20 ps the ss_cold figure read 11 mV
+lower, and 2.5 ps adds 4 mV. A run takes about one CPU minute.
 
-The same run gives the model its track-and-hold, from the hold-node difference, at each corner's
-own supply:
+The same deck gives the model its track-and-hold, from the hold-node difference, at each corner's
+own supply (`signoff sim` with `--at` on the commit that added the deck):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -114,30 +129,30 @@ The held value at the end of each hold is fitted as a sine at the CLK falling ed
 the input at the fall plus `aperture_ns`. The tracking time constant comes from the phase lag of
 the hold nodes 50 ps before CLK falls, not in the middle of the track: the switch turns on only
 0.35 to 0.85 ns into the 1.25 ns track (ff_hot to ss_cold), and at mid-track the hold nodes are
-still leaving the previous sample behind. The drawn slice is 512.6 um2
-and the drawn adjuster 16327 um2. In the same CI run `signoff run signoff/core.toml` ended SIGNOFF
-PASS, with `duty_step` at 2.01, 2.32 and 1.94% and `resolve_settle` at 1.026 ns at ss_cold on the
-extracted cells.
+still leaving the previous sample behind.
+
+### Runs outside CI
 
 `make yield300` on commit c6fbc57 (300 mismatch samples of the thresholds bench at tt and 1.62 V,
-on the schematic; its front end and slices are the CI run's) gives no yield: its own row ends
-"not measured", because 2 of 300 runs gave no value. 298 samples printed their figures and all
-298 met the linearity limits, with a worst DNL of 0.436 LSB and a worst INL of 0.396 LSB, read
-from each sample's printed figures in build/yield300. Sample 252 stopped at 2.4 ns with "timestep
-too small" in a ladder well diode, and sample 89 hit signoff's 30-minute time-out while the
-machine was loaded by CI and the crossings run.
+on the schematic) gives no yield: its own row ends "not measured", because 2 of 300 runs gave no
+value. 298 samples printed their figures and all 298 met the linearity limits, with a worst DNL of
+0.436 LSB and a worst INL of 0.396 LSB, read from each sample's printed figures in build/yield300.
+Sample 252 stopped at 2.4 ns with "timestep too small" in a ladder well diode, and sample 89 hit
+signoff's 30-minute time-out while the machine was loaded by CI and the crossings run.
 
-`doc/crossings.rst` holds the crossings run (`make crossings` on commit e82ba2e, the CI run's
-commit). Beyond the evaluation window, which misses at every crossing as at the corners (-0.04 to
--0.27 ns), it finds `nominal_dnl` at 0.150 LSB at fast, 1.98 V, 85 C with the passives high, and
-the swing case lost at both slow crossings. These are listed in `signoff/pending`. The code-0 duty
-at slow, 85 C and 1.62 V, 52.17% in the run before (commit 4d43fe0), is now 51.71% on the extracted
-adjuster, after chain A's fall current was raised (`doc/failures.rst`).
+`doc/crossings.rst` holds the crossings run (`make crossings` on commit e82ba2e). Beyond the
+evaluation window, which misses at every crossing as at the corners (-0.04 to -0.27 ns), it finds
+`nominal_dnl` at 0.150 LSB at fast, 1.98 V, 85 C with the passives high, and the swing case lost at
+both slow crossings. These are listed in `signoff/pending`. The code-0 duty at slow, 85 C and
+1.62 V is 51.71% on the extracted adjuster, after chain A's fall current was raised
+(`doc/failures.rst`).
+
+`doc/model_records.rst` holds the model's long records (`make model-records`, see "The model").
 
 Open rows and parts are listed in `signoff/pending`, which CI prints. The last line of
-`signoff run` is the verdict: only SIGNOFF PASS is signed off. In that run `signoff/core.toml`
-ended SIGNOFF PASS and `signoff/jarf.toml` ended SIGNOFF OPEN: every item that failed there is on the
-pending list.
+`signoff run` is the verdict: only SIGNOFF PASS is signed off. In the CI run on 509d267
+`signoff/core.toml` ended SIGNOFF PASS and `signoff/jarf.toml` ended SIGNOFF OPEN: every item that
+failed there is on the pending list.
 
 ## Ports
 
@@ -190,6 +205,54 @@ and every bias current is mirrored from the IBIAS pin, whose two rails are drive
 diodes so that they settle within about 60 ns of a start. So no stability or start-up result is
 given.
 
+## The model
+
+`model/jarf.sv` is a real-number SystemVerilog model of the whole converter, run in Icarus with
+`rtl/encoder.sv` as its logic, so the model's encoder is the product's. It reads like its
+equations. The track-and-hold follows the input through one pole while CLK is high and holds
+g(x) = gain (x + a3 x^3), plus a noise draw sized from `.noise`, from the sampling instant on.
+Each preamp is two stages, each a tanh limit ahead of a pole, so a full-scale step makes stage 2
+slew from one side to the other as it does on transistors. Each slice averages its stage-2 input
+from the evaluation edge over its lock time, then decides after tau ln(vref / |v|). A decision
+that is not reached when CLKE falls is metastable, and the set-reset latch keeps its last bit.
+`model/README.md` lists the parameters and the records that a run writes.
+
+No parameter comes from a table. The `model` bench (`model/driver.py`) runs three block decks at
+the corner that signoff gives, through its header and netlist, so the slice and the adjuster are
+their extracted layouts:
+
+| Deck | Gives the model |
+|---|---|
+| `bench/thresholds.sp` without mismatch (the `nominal` bench) | the 15 clocked thresholds, both stages' gains and time constants, and tanh limits fitted through the DC sweep's ends |
+| `bench/front.sp` (the oxide bench's deck, at the corner's own supply) | the sampling instant, gain, third-order term, tracking pole and noise of the track-and-hold, and the CLK pin's lag behind its source |
+| `bench/resolve.sp` | the evaluation edge, CLKE high time, CLKD and DCLK delays at the working code and at DUTY 0, the lock time, the regeneration time constant and the 10 mV settling time |
+
+The bench prints every parameter with the figure it comes from, then runs the model on the
+64-sample record at the working code and at DUTY 0. The `agreement` bench runs the whole-circuit
+sine deck beside the same block decks and drives the model with the whole circuit's own CLK falls
+and the sampling instant fitted to its own hold nodes, so that what is compared is what follows
+the hold. It prints the codes in which the two differ and, for sample 10 of the record, the
+stage-2 output of the preamp nearest the held input at the evaluation edge and at the hold end
+from both.
+
+At tt the model and the transistors are 0.62 dB apart (25.98 against 25.36 dB), but 10 of the 64
+codes differ, each by one code at a held input within 8 mV of a threshold, against the own row's
+2. The model's stage 2 leaves its rail at once and closes on its final value along the tail of
+two small-signal poles, while the transistors' stage 2 stays near the rail longer and then
+crosses nearly twice as fast, so near a threshold the slice integrates a different sign
+(`doc/failures.rst`). The row stays in `signoff/pending`.
+
+`make model-records` runs the model bench at every corner, the duty bench and the agreement bench
+at ss_cold, and then the long records, and writes `doc/model_records.rst` (about 12 minutes on 8
+cores for the records alone). On commit 6175b6e the model gives 25.56, 26.02 and 25.19 dB on a
+4096-sample record at tt, ss_cold and ff_hot, DNL and INL within 0.05 LSB from a sine histogram,
+and 25.1 to 26.0 dB from 5 to 195 MHz. At ss_cold the working DUTY code gains 0.07 dB over DUTY 0
+on the long record: metastable decisions fall from 27 in 4096 at DUTY 0 to 3 at DUTY 4 and none
+from DUTY 5 up, but the slices resolve 10 mV in about 1.03 ns, well inside even the 1.25 ns of a
+50% phase, so the stretch buys little SNDR. The stretch row `duty_gain` (1.5 dB at ss_cold) is
+printed and missed. Against the whole circuit at ss_cold the model is 0.49 dB apart and 14 of 64
+codes differ.
+
 ## Layout
 
 The core, the adjuster and the slice it clocks, is drawn by `layout/core.py` with gdstk. `make layout`
@@ -239,7 +302,8 @@ runs `make test`, then runs `signoff run` on every configuration in `signoff/` s
 into its own log under `build/ci/` and its own `build/signoff/NAME/`. It prints both logs in the
 order of the configurations and then `signoff/pending`, and fails if either run fails.
 
-Two runs are too long for CI and are made by hand. `make crossings` runs each block's shortest bench
+Three runs are too long for CI and are made by hand. `make model-records` writes the model's
+long records into `doc/model_records.rst` (see "The model"). `make crossings` runs each block's shortest bench
 at the crossings of the supply, temperature and process ranges and writes `doc/crossings.rst`.
 `make yield300` runs the thresholds bench with 300 mismatch samples at tt and 1.62 V on the
 schematic, as the specification sets the linearity row. It takes about 900 CPU minutes.
@@ -254,9 +318,10 @@ schematic, as the specification sets the linearity row. It takes about 900 CPU m
 | layout/ | core.py, which draws the slice and the adjuster with gdstk, and plot.py for doc/core.png |
 | bench/ | ngspice testbenches, the working codes, the crossings configuration and the generated ramp input |
 | measure/ | measurement code, run by signoff after each bench |
+| model/ | the real-number model (jarf.sv), its Icarus runner, the driver of the model and agreement benches, and the long records |
 | tests/ | tests of the measurement code, and the planted faults under tests/faults/ |
 | signoff/ | jarf.toml, core.toml, the locked limits and the pending list |
-| doc/ | design review, design failures, crossings and the layout picture |
+| doc/ | design review, design failures, crossings, model records and the layout picture |
 
 The encoder is synthesised by `make encoder` to sky130_fd_sc_hd cells. The power bench runs that
 netlist as the kit's transistors, and the ramp and sine benches run the same netlist in Icarus
