@@ -101,7 +101,8 @@ def tanh_limit(gain, overdrive, output):
     """The limit L of L tanh(gain x / L) that passes through (overdrive, output).
 
     Neither stage is flat at the ends of the sweep, so the output there is not the limit that
-    a tanh with the small-signal gain needs. L is found by bisection on the relative error.
+    a tanh with the small-signal gain needs. L is found by bisection, since L tanh(gain x / L)
+    rises with L.
     """
     if gain <= 0 or overdrive <= 0 or output <= 0:
         raise MeasureError(f"a tanh limit needs positive gain, overdrive and output, not "

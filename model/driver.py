@@ -151,17 +151,15 @@ def run_blocks(names, folder, extra=None):
                    for name, (deck, post) in jobs.items()}
         figures = {name: future.result() for name, future in futures.items()}
     if "thresholds" in figures:
-        figures["thresholds"].update(stage_tanh_limits(figures["thresholds"], folder / "thresholds"))
+        figures["thresholds"].update(stage_tanh_limits(folder / "thresholds"))
     return figures
 
 
-def stage_tanh_limits(figures, folder):
+def stage_tanh_limits(folder):
     """The preamp stages' tanh limits, from the thresholds deck's DC sweep."""
     dc, _ = thresholds.read_run(folder)
-    follower = figure({"thresholds": figures}, "thresholds", "follower_gain")
-    stage1 = figure({"thresholds": figures}, "thresholds", "stage1_gain")
-    stage2 = figure({"thresholds": figures}, "thresholds", "stage2_gain")
     middle = thresholds.dc_thresholds(dc)[thresholds.COUNT // 2]
+    follower, stage1, stage2 = thresholds.stage_gains(dc, middle)
     first, second = thresholds.tanh_limits(dc, middle, follower * stage1, stage2)
     return {"stage1_tanh_limit_v": first, "stage2_tanh_limit_v": second}
 
@@ -280,22 +278,18 @@ def transistor_sampling(table, vdd):
     return float(falls[0]), aperture
 
 
-def transistor_stage2(folder, sample_times):
+def transistor_stage2(table, vdd, sample_times):
     """Stage-2 differentials of the whole-circuit run at each sample's evaluation edge and hold end."""
-    table = read_stage2(folder)
     time = table["time"]
-    level = float(os.environ.get("SIGNOFF_VDD", "0")) / 2
-    if level <= 0:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    evaluations = crossings(time, table["v(xdut.xcore.clke)"], level, "rise")
-    hold_ends = crossings(time, table["v(clk)"], level, "rise")
+    evaluations = crossings(time, table["v(xdut.xcore.clke)"], vdd / 2, "rise")
+    hold_ends = crossings(time, table["v(clk)"], vdd / 2, "rise")
+    differences = [table[f"v(xdut.xcore.op{k})"] - table[f"v(xdut.xcore.on{k})"] for k in PREAMPS]
     edge, end = [], []
     for sample in sample_times:
         later = evaluations[evaluations > sample]
         ends = hold_ends[hold_ends > sample]
         if len(later) == 0 or len(ends) == 0:
             raise MeasureError(f"the run ends before the evaluation of the sample at {sample * 1e9:.3f} ns")
-        differences = [table[f"v(xdut.xcore.op{k})"] - table[f"v(xdut.xcore.on{k})"] for k in PREAMPS]
         edge.append([np.interp(later[0], time, d) for d in differences])
         end.append([np.interp(ends[0], time, d) for d in differences])
     return np.array(edge), np.array(end)
@@ -308,7 +302,8 @@ def agreement_bench():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # the transistors' own sampling instants, so only what follows the hold is compared
-    first_fall, aperture = transistor_sampling(read_stage2(folder / "sine"), vdd)
+    stage2 = read_stage2(folder / "sine")
+    first_fall, aperture = transistor_sampling(stage2, vdd)
     working["clk_fall_s"] = (first_fall, "sine, first CLK pin fall")
     working["aperture_s"] = (aperture, "sine, hold nodes fitted at the hold ends")
     print_parameters(working, "working code")
@@ -325,7 +320,7 @@ def agreement_bench():
 
     # one named held sample, at the preamp nearest its held input
     named = WARMUP + NAMED_SAMPLE
-    edge, end = transistor_stage2(folder / "sine", sample_times[named:named + 1])
+    edge, end = transistor_stage2(stage2, vdd, sample_times[named:named + 1])
     thresholds = np.array([working[f"threshold{k}_v"][0] for k in PREAMPS])
     preamp = int(np.argmin(np.abs(thresholds - run.held[named])))
     print(f"named sample {NAMED_SAMPLE} (CLK falls at {sample_times[named] * 1e9:.3f} ns), "

@@ -114,7 +114,7 @@ about 40 ps, so the deck limits its time step to 10 ps. At 20 ps the ss_cold fig
 lower, and 2.5 ps adds 4 mV. A run takes about one CPU minute.
 
 The same deck gives the model its track-and-hold, from the hold-node difference, at each corner's
-own supply (`signoff sim` with `--at` on the commit that added the deck):
+own supply (`signoff sim` with `--at` on commit 3fe8cdb, which added the deck):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -235,7 +235,8 @@ the hold. It prints the codes in which the two differ and, for sample 10 of the 
 stage-2 output of the preamp nearest the held input at the evaluation edge and at the hold end
 from both.
 
-At tt the model and the transistors are 0.62 dB apart (25.98 against 25.36 dB), but 10 of the 64
+In the CI run on 509d267 the model and the transistors are 0.62 dB apart at tt (25.98 against
+25.36 dB), but 10 of the 64
 codes differ, each by one code at a held input within 8 mV of a threshold, against the own row's
 2. The model's stage 2 leaves its rail at once and closes on its final value along the tail of
 two small-signal poles, while the transistors' stage 2 stays near the rail longer and then
