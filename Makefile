@@ -4,10 +4,19 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 ENCODER := build/encoder
 JOBS ?= $(shell nproc)
+PACKAGES := build/python-packages.stamp
 
-.PHONY: all encoder layout plot-layout stimulus test conversion signoff crossings yield300 model-records clean
+.PHONY: all python-packages encoder layout plot-layout stimulus test conversion integration signoff crossings yield300 model-records clean
 
 all: encoder layout
+
+# the Python packages of requirements.txt, into the python3 on the PATH, once
+python-packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 encoder: $(ENCODER)/encoder.spice $(ENCODER)/encoder.vvp
 
@@ -26,7 +35,7 @@ $(ENCODER)/encoder.spice: $(ENCODER)/encoder.json flow/write_spice.py
 	$(PYTHON) flow/write_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice encoder $@
 
 # the drawn core, build/gds/slice.gds and adjuster.gds
-layout:
+layout: $(PACKAGES)
 	$(PYTHON) layout/core.py
 
 plot-layout: layout
@@ -35,12 +44,24 @@ plot-layout: layout
 stimulus:
 	$(PYTHON) -m measure.stimulus
 
-test:
+test: $(PACKAGES) encoder
 	$(PYTHON) -m pytest -q tests
 
 # one conversion of the 64-sample sine at the typical corner, with its figures
 conversion: encoder layout
 	signoff sim signoff/jarf.toml sine --corner tt
+
+# eight conversions in plain ngspice with the kit's library, as an integrator runs the IP
+# The extracted slice and adjuster come from signoff's extraction, which rewrites build/signoff/core.
+CORE_NETLISTS := build/signoff/core/netlists/slice.spice build/signoff/core/netlists/adjuster.spice
+
+$(CORE_NETLISTS) &: | layout
+	signoff run signoff/core.toml --only pex
+
+integration: encoder $(CORE_NETLISTS)
+	mkdir -p build/integration
+	ngspice -b bench/integration.sp > build/integration/ngspice.log 2>&1 || { tail -20 build/integration/ngspice.log; exit 1; }
+	$(PYTHON) -m measure.integration build/integration/integration.txt --vdd 1.8
 
 # outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: encoder layout
