@@ -254,6 +254,39 @@ from DUTY 5 up, but the slices resolve 10 mV in about 1.03 ns, well inside even 
 printed and missed. Against the whole circuit at ss_cold the model is 0.49 dB apart and 14 of 64
 codes differ.
 
+## The encoder
+
+`rtl/encoder.sv` registers T1..T15 on CLKD rising, replaces each bit by the majority of itself and
+its two neighbours (with T0 = 1 and T16 = 0 at the ends), takes the top of the corrected
+thermometer as a one-hot word and registers its Gray code. RST_N clears both registers
+asynchronously. The receiver takes a conversion on the third DCLK rising edge after its CLK fall.
+
+The `encoder_bench` bench runs the model with the parameters that the model bench wrote at tt in
+the CI run on 509d267 (`tests/cases/model_parameters_tt.txt`). Its slices give the 71 clean
+thermometer codes of a full-scale sine, which reach every level from 0 to 15. `bench/encoder_bench.sv`
+then feeds each code to the encoder on the model's CLKE, CLKD and DCLK edges in three forms:
+
+| Vectors for a clean code of level L | Expected output |
+|---|---|
+| the clean code | L |
+| bit p flipped, for p = 1 to 15 | L - 1 for p = L - 1 or L, L + 1 for p = L + 1 or L + 2, otherwise L |
+| bit p metastable (unknown from the decision until CLKE falls, then settling to 0, and once to 1) | the clean or the flipped result |
+
+A flip two places from the top can't be told from a bubble on the other side. For example,
+1101 00 is level 4 with a bubble at T3, or level 2 with a stray bit at T4, and the vote settles
+on 3. Every mismatch, every unknown output bit and every conversion that never reaches its third
+DCLK edge counts as a failure. The 3266 vectors take about 5 s.
+
+The `encoder_reset` bench runs `bench/encoder_reset.sv` on the RTL and on
+`build/encoder/encoder_mapped.v` with the kit's functional cell models. RST_N is asserted three
+times: at power-up with the clock, T and RST_N unknown, then twice while the clock steps through
+0, x, 1, x and T alternates between x and random words. D is sampled every 50 ps of the 10 ns for
+which reset is held, and at every change, and each unknown bit counts. The bench refuses a netlist
+older than the RTL, so run `make encoder` after an edit.
+
+The planted fault `tests/faults/vote_wrong_neighbour.patch` makes the vote's third term repeat
+T[k] and T[k+1]. Clean codes still convert, and `encoder_bench` counts 801 failures.
+
 ## Layout
 
 The core, the adjuster and the slice it clocks, is drawn by `layout/core.py` with gdstk. `make layout`
@@ -320,7 +353,7 @@ schematic, as the specification sets the linearity row. It takes about 900 CPU m
 | bench/ | ngspice testbenches, the working codes, the crossings configuration and the generated ramp input |
 | measure/ | measurement code, run by signoff after each bench |
 | model/ | the real-number model (jarf.sv), its Icarus runner, the driver of the model and agreement benches, and the long records |
-| tests/ | tests of the measurement code, and the planted faults under tests/faults/ |
+| tests/ | tests of the measurement code, their fixed inputs under tests/cases/, and the planted faults under tests/faults/ |
 | signoff/ | jarf.toml, core.toml, the locked limits and the pending list |
 | doc/ | design review, design failures, crossings, model records and the layout picture |
 
