@@ -5,7 +5,7 @@ LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 ENCODER := build/encoder
 JOBS ?= $(shell nproc)
 
-.PHONY: all encoder layout plot-layout stimulus test conversion signoff crossings yield300 model-records clean
+.PHONY: all encoder layout plot-layout stimulus test conversion flow plot-flow signoff crossings yield300 model-records clean
 
 all: encoder layout
 
@@ -41,6 +41,15 @@ test:
 # one conversion of the 64-sample sine at the typical corner, with its figures
 conversion: encoder layout
 	signoff sim signoff/jarf.toml sine --corner tt
+
+# the encoder routed on sky130hd and timed at the slow and fast corners, in build/flow
+flow:
+	flow/encoder_flow.sh
+
+# the routed encoder from the flow's own picture, shrunk for doc/
+plot-flow:
+	convert build/flow/orfs/reports/sky130hd/encoder/base/final_routing.webp.png \
+	  -resize 560x -colors 64 doc/encoder_routed.png
 
 # outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: encoder layout
