@@ -6,7 +6,7 @@ ENCODER := build/encoder
 JOBS ?= $(shell nproc)
 PACKAGES := build/python-packages.stamp
 
-.PHONY: all python-packages encoder layout plot-layout stimulus test conversion integration signoff crossings yield300 model-records clean
+.PHONY: all python-packages encoder layout plot-layout stimulus test conversion integration flow plot-flow signoff crossings yield300 model-records clean
 
 all: encoder layout
 
@@ -62,6 +62,15 @@ integration: encoder $(CORE_NETLISTS)
 	mkdir -p build/integration
 	ngspice -b bench/integration.sp > build/integration/ngspice.log 2>&1 || { tail -20 build/integration/ngspice.log; exit 1; }
 	$(PYTHON) -m measure.integration build/integration/integration.txt --vdd 1.8
+
+# the encoder routed on sky130hd and timed at the slow and fast corners, in build/flow
+flow:
+	flow/encoder_flow.sh
+
+# the routed encoder from the flow's own picture, shrunk for doc/
+plot-flow:
+	convert build/flow/orfs/reports/sky130hd/encoder/base/final_routing.webp.png \
+	  -resize 560x -colors 64 doc/encoder_routed.png
 
 # outside CI: each block's shortest bench at the crossings of the ranges, into doc/crossings.rst
 crossings: encoder layout
