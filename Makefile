@@ -5,7 +5,8 @@ LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 ENCODER := build/encoder
 JOBS ?= $(shell nproc)
 
-.PHONY: all encoder layout plot-layout stimulus test conversion signoff crossings yield300 model-records clean
+.PHONY: all encoder layout plot-layout stimulus test conversion signoff crossings yield300 model-records \
+  clock-duty clock-duty-report plots clean
 
 all: encoder layout
 
@@ -58,6 +59,27 @@ model-records: encoder layout
 	-signoff sim signoff/jarf.toml duty --corner ss_cold --out build/records/duty
 	-signoff sim signoff/jarf.toml agreement --corner ss_cold --out build/records/agreement
 	$(PYTHON) -m model.records --jobs $(JOBS) --commit $$(git rev-parse --short HEAD)
+
+# outside CI: the whole-circuit ramp at ss_cold and ff_hot with CLK high 45% and 55% of the
+# period, four runs side by side, into doc/clock_duty.rst
+# The commit is taken when make starts, since the runs take half an hour. signoff sim exits
+# non-zero on a missed row, and the report records misses, so the loop ignores its status.
+CLOCK_DUTY := build/clock_duty
+CLOCK_DUTY_RUNS := ss_cold:0.45 ss_cold:0.55 ff_hot:0.45 ff_hot:0.55
+COMMIT := $(shell git rev-parse --short HEAD)
+
+clock-duty: encoder layout
+	rm -rf $(CLOCK_DUTY)
+	mkdir -p $(CLOCK_DUTY)
+	for run in $(CLOCK_DUTY_RUNS); do \
+	  corner=$${run%:*}; share=$${run#*:}; \
+	  nice signoff sim signoff/jarf.toml ramp --corner $$corner --at clk_high=$$share \
+	    --out $(CLOCK_DUTY)/$${corner}_$$share > $(CLOCK_DUTY)/$${corner}_$$share.log 2>&1 & \
+	done; wait
+	$(MAKE) clock-duty-report COMMIT=$(COMMIT)
+
+clock-duty-report:
+	$(PYTHON) -m measure.clock_duty --runs $(CLOCK_DUTY) --commit $(COMMIT) --out doc/clock_duty.rst
 
 signoff: encoder layout
 	signoff run signoff/jarf.toml

@@ -21,7 +21,10 @@ IBIAS vdd ibias 20u
 RBIAS vdd ibias 5meg
 
 * clock, high tracks
-VCLK clk_src 0 pulse(0 {vdd} 0 50p 50p 1.2n 2.5n)
+* clk_high is the high share of the 2.5 ns period between 50% crossings, so 0.5 gives the
+* 1.2 ns flat top with its 50 ps edges. make clock-duty sets it with signoff's --at.
+.param clk_high=0.5
+VCLK clk_src 0 pulse(0 {vdd} 0 50p 50p {clk_high*2.5n-50p} 2.5n)
 RCLK clk_src clk 50
 
 * codes and reset
