@@ -60,6 +60,16 @@ model-records: encoder layout
 	-signoff sim signoff/jarf.toml agreement --corner ss_cold --out build/records/agreement
 	$(PYTHON) -m model.records --jobs $(JOBS) --commit $$(git rev-parse --short HEAD)
 
+# the datasheet's plots, from a sign-off run (jarf/ and core/) and a make model-records run
+SIGNOFF_RUN ?= build/signoff
+SIGNOFF_RUN_NAME ?= $(SIGNOFF_RUN)
+RECORDS_RUN ?= build/records
+RECORDS_RUN_NAME ?= $(RECORDS_RUN)
+
+plots:
+	$(PYTHON) doc/plots.py --signoff $(SIGNOFF_RUN) --signoff-name "$(SIGNOFF_RUN_NAME)" \
+	  --records $(RECORDS_RUN) --records-name "$(RECORDS_RUN_NAME)"
+
 # outside CI: the whole-circuit ramp at ss_cold and ff_hot with CLK high 45% and 55% of the
 # period, four runs side by side, into doc/clock_duty.rst
 # The commit is taken when make starts, since the runs take half an hour. signoff sim exits

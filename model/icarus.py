@@ -170,3 +170,34 @@ def run(params, folder, vvp=None):
     out_path.unlink(missing_ok=True)
     simulate(vvp, params_path, out_path, steps)
     return read_output(out_path, samples)
+
+
+def read_parameters(path):
+    """The parameters that write_parameters left beside a run."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            if len(words) != 2 or words[0] not in PARAMETER_NAMES:
+                raise ValueError
+            params[words[0]] = _numbers(words[1:])[0]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: garbled parameter line: {line[:80]}") from None
+    missing = [name for name in PARAMETER_NAMES if name not in params]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return params
+
+
+def read_run(folder):
+    """Parameters and records of a finished run, read back from its folder without running it."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"model run folder {folder} is missing")
+    params = read_parameters(folder / "params.txt")
+    return params, read_output(folder / "model.txt", int(params["samples"]))
