@@ -288,7 +288,7 @@ middle.
 
 The machine needs ngspice (with XSPICE's d_cosim), Icarus Verilog, Yosys (with `read_slang`), the
 sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and gdstk, KLayout's Python module for
-the layout picture, and `signoff`, the project's sign-off command, which judges every row, runs
+the layout picture, matplotlib for the datasheet's plots, and `signoff`, the project's sign-off command, which judges every row, runs
 DRC, LVS and extraction on the drawn core and plants the faults. Only a run whose last line reads
 SIGNOFF PASS is signed off. JARF's runs end SIGNOFF OPEN, because the items in `signoff/pending`
 are still open. On a fresh machine:
@@ -303,11 +303,18 @@ runs `make test`, then runs `signoff run` on every configuration in `signoff/` s
 into its own log under `build/ci/` and its own `build/signoff/NAME/`. It prints both logs in the
 order of the configurations and then `signoff/pending`, and fails if either run fails.
 
-Three runs are too long for CI and are made by hand. `make model-records` writes the model's
+Four runs are too long for CI and are made by hand. `make model-records` writes the model's
 long records into `doc/model_records.rst` (see "The model"). `make crossings` runs each block's shortest bench
 at the crossings of the supply, temperature and process ranges and writes `doc/crossings.rst`.
 `make yield300` runs the thresholds bench with 300 mismatch samples at tt and 1.62 V on the
 schematic, as the specification sets the linearity row. It takes about 900 CPU minutes.
+`make clock-duty` runs the whole-circuit ramp at ss_cold and ff_hot with the bench clock high 45%
+and 55% of the period (the deck parameter `clk_high`, 0.5 by default), four runs side by side, and
+writes `doc/clock_duty.rst`. It takes about half an hour on four cores.
+
+`make plots` draws the PNGs in `doc/plots/` from a finished sign-off run and a model-records run,
+named by `SIGNOFF_RUN` and `RECORDS_RUN` (build/signoff and build/records by default), and reruns
+nothing. `SIGNOFF_RUN_NAME` and `RECORDS_RUN_NAME` say in each caption which runs they were.
 
 ## Layout of the repository
 
@@ -322,7 +329,7 @@ schematic, as the specification sets the linearity row. It takes about 900 CPU m
 | model/ | the real-number model (jarf.sv), its Icarus runner, the driver of the model and agreement benches, and the long records |
 | tests/ | tests of the measurement code, and the planted faults under tests/faults/ |
 | signoff/ | jarf.toml, core.toml, the locked limits and the pending list |
-| doc/ | design review, design failures, crossings, model records and the layout picture |
+| doc/ | design review, design failures, crossings, model records, bench clock duty, the layout picture, and plots.py with the plots it draws |
 
 The encoder is synthesised by `make encoder` to sky130_fd_sc_hd cells. The power bench runs that
 netlist as the kit's transistors, and the ramp and sine benches run the same netlist in Icarus
