@@ -6,7 +6,8 @@ ENCODER := build/encoder
 JOBS ?= $(shell nproc)
 PACKAGES := build/python-packages.stamp
 
-.PHONY: all python-packages encoder layout plot-layout stimulus test conversion integration flow plot-flow signoff crossings yield300 model-records clean
+.PHONY: all python-packages encoder layout plot-layout stimulus test conversion integration flow plot-flow signoff \
+  crossings yield300 model-records clock-duty clock-duty-report plots clean
 
 all: encoder layout
 
@@ -88,6 +89,37 @@ model-records: encoder layout
 	-signoff sim signoff/jarf.toml duty --corner ss_cold --out build/records/duty
 	-signoff sim signoff/jarf.toml agreement --corner ss_cold --out build/records/agreement
 	$(PYTHON) -m model.records --jobs $(JOBS) --commit $$(git rev-parse --short HEAD)
+
+# the datasheet's plots, from a sign-off run (jarf/ and core/) and a make model-records run
+SIGNOFF_RUN ?= build/signoff
+SIGNOFF_RUN_NAME ?= $(SIGNOFF_RUN)
+RECORDS_RUN ?= build/records
+RECORDS_RUN_NAME ?= $(RECORDS_RUN)
+
+plots:
+	$(PYTHON) doc/plots.py --signoff $(SIGNOFF_RUN) --signoff-name "$(SIGNOFF_RUN_NAME)" \
+	  --records $(RECORDS_RUN) --records-name "$(RECORDS_RUN_NAME)"
+
+# outside CI: the whole-circuit ramp at ss_cold and ff_hot with CLK high 45% and 55% of the
+# period, four runs side by side, into doc/clock_duty.rst
+# The commit is taken when make starts, since the runs take half an hour. signoff sim exits
+# non-zero on a missed row, and the report records misses, so the loop ignores its status.
+CLOCK_DUTY := build/clock_duty
+CLOCK_DUTY_RUNS := ss_cold:0.45 ss_cold:0.55 ff_hot:0.45 ff_hot:0.55
+COMMIT := $(shell git rev-parse --short HEAD)
+
+clock-duty: encoder layout
+	rm -rf $(CLOCK_DUTY)
+	mkdir -p $(CLOCK_DUTY)
+	for run in $(CLOCK_DUTY_RUNS); do \
+	  corner=$${run%:*}; share=$${run#*:}; \
+	  nice signoff sim signoff/jarf.toml ramp --corner $$corner --at clk_high=$$share \
+	    --out $(CLOCK_DUTY)/$${corner}_$$share > $(CLOCK_DUTY)/$${corner}_$$share.log 2>&1 & \
+	done; wait
+	$(MAKE) clock-duty-report COMMIT=$(COMMIT)
+
+clock-duty-report:
+	$(PYTHON) -m measure.clock_duty --runs $(CLOCK_DUTY) --commit $(COMMIT) --out doc/clock_duty.rst
 
 signoff: encoder layout
 	signoff run signoff/jarf.toml
