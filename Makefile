@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 PACKAGES := build/python-packages.stamp
 
 .PHONY: all python-packages encoder layout plot-layout stimulus test conversion integration flow plot-flow signoff \
-  crossings yield300 model-records clock-duty clock-duty-report plots clean
+  crossings crossings-nominal yield300 model-records clock-duty clock-duty-report plots datasheet clean
 
 all: encoder layout
 
@@ -96,7 +96,7 @@ SIGNOFF_RUN_NAME ?= $(SIGNOFF_RUN)
 RECORDS_RUN ?= build/records
 RECORDS_RUN_NAME ?= $(RECORDS_RUN)
 
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) doc/plots.py --signoff $(SIGNOFF_RUN) --signoff-name "$(SIGNOFF_RUN_NAME)" \
 	  --records $(RECORDS_RUN) --records-name "$(RECORDS_RUN_NAME)"
 
@@ -120,6 +120,17 @@ clock-duty: encoder layout
 
 clock-duty-report:
 	$(PYTHON) -m measure.clock_duty --runs $(CLOCK_DUTY) --commit $(COMMIT) --out doc/clock_duty.rst
+
+# outside CI: the nominal thresholds at the crossings, for the datasheet's offset and gain error
+CROSSINGS := ss_hot,ff_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
+
+crossings-nominal: encoder layout
+	-signoff sim bench/crossings.toml nominal --corner $(CROSSINGS) -j $(JOBS) --out build/crossings_nominal
+
+# the datasheet's tables (doc/results.rst) and plots, from a whole sign-off run made on RUN_COMMIT
+datasheet: plots
+	$(PYTHON) doc/results.py --jarf $(SIGNOFF_RUN)/jarf --core $(SIGNOFF_RUN)/core \
+	  --crossings build/crossings_nominal --commit $(RUN_COMMIT)
 
 signoff: encoder layout
 	signoff run signoff/jarf.toml

@@ -163,10 +163,11 @@ def row_table(configs, run_name):
 
 
 def post_figures(folder, bench, corner):
-    figures = read_figures(Path(folder) / "spec" / bench / corner / "post.log")
-    run_log = Path(folder) / "spec" / bench / corner / "run.log"
-    if run_log.is_file():
-        figures = {**read_figures(run_log), **figures}
+    """Figures that a bench printed at one corner: the deck's own log, then its post script's."""
+    run = Path(folder) / "spec" / bench / corner
+    figures = read_figures(run / "run.log")
+    if (run / "post.log").is_file():
+        figures.update(read_figures(run / "post.log"))
     return figures
 
 
@@ -188,8 +189,9 @@ def side_tables(jarf, core, crossings):
     lines += table(["Corner", "Aperture delay (ps)", "SNDR at 193.75 MHz (dB)", "Stage 2 settled, from CLK fall (ns)"], rows)
 
     lines += ["Offset and gain error", "---------------------", "",
-              "From the nominal clocked thresholds (no mismatch). The offset is the mid-point of thresholds 1 and 15,",
-              "and the gain error compares their span with the ideal 700 mV.", ""]
+              "From the nominal clocked thresholds (no mismatch), each resolved to 0.6 mV by the clocked search.",
+              "The offset is the mid-point of thresholds 1 and 15, and the gain error compares their span with",
+              "the ideal 700 mV. The crossings come from the nominal bench run by ``make crossings-nominal``.", ""]
     rows = []
     for corner in CORNERS:
         thresholds = thresholds_from(Path(jarf) / "spec" / "nominal" / corner / "post.log")
