@@ -363,14 +363,14 @@ nothing. `SIGNOFF_RUN_NAME` and `RECORDS_RUN_NAME` say in each caption which run
 |---|---|
 | netlist/ | one subcircuit a file (th, ladder, bias, preamp_array, slice, adjuster) and the top jarf_adc.sp |
 | rtl/ | encoder.sv |
-| flow/ | write_spice.py, which writes the synthesised encoder as kit-cell SPICE |
+| flow/ | the encoder's OpenROAD flow (config.mk, constraint.sdc, encoder_flow.sh, timing.tcl) and write_spice.py, which writes the synthesised encoder as kit-cell SPICE |
 | layout/ | core.py, which draws the slice and the adjuster with gdstk, and plot.py for doc/core.png |
-| bench/ | ngspice testbenches, the working codes, the crossings configuration and the generated ramp input |
+| bench/ | ngspice testbenches, the integration deck, the working codes, the crossings configuration and the generated ramp input |
 | measure/ | measurement code, run by signoff after each bench |
 | model/ | the real-number model (jarf.sv), its Icarus runner, the driver of the model and agreement benches, and the long records |
 | tests/ | tests of the measurement code, their fixed inputs under tests/cases/, and the planted faults under tests/faults/ |
 | signoff/ | jarf.toml, core.toml, the locked limits and the pending list |
-| doc/ | design review, design failures, crossings, model records, bench clock duty, the layout picture, and plots.py with the plots it draws |
+| doc/ | the datasheet (datasheet.rst, with results.rst and plots/ written by results.py and plots.py), design review, design failures, crossings, bench clock duty, model records and the layout pictures |
 
 The encoder is synthesised by `make encoder` to sky130_fd_sc_hd cells. The power bench runs that
 netlist as the kit's transistors, and the ramp and sine benches run the same netlist in Icarus
