@@ -693,11 +693,11 @@ def inverter(sheet, x, split, wn, wp, restore=False):
 
 
 def clock_delay(sheet, x0, split, rails):
-    """CLKD and DCLK: the short starved stage into its unit, then three inverters."""
+    """CLKD and DCLK: the short starved stage into its unit, two inverters to CLKD, and two more to DCLK."""
     size = stage_sizes("XSC")
     stage = Stage(sheet, x0, split, *size, *stage_slots("XSC"), fingers=int(2 * max(size[:2])))
     stage.tie_rails(rails)
-    names = ("XRC1", "XRC2", "XDCK")
+    names = ("XRC1", "XRC2", "XDCK1", "XDCK2")
     x, joins, outputs, devices = stage.right + 0.7, [], [], []
     for name in names:
         values = ADJUSTER[f"adjuster.{name}"]
@@ -732,7 +732,7 @@ def clock_delay(sheet, x0, split, rails):
     for output in outputs:
         sheet.vline("met3", output, bottom, top, d.TRUNK)
     sheet.label("met3", "CLKD", outputs[1], top - 0.3)
-    sheet.label("met3", "DCLK", outputs[2], top - 0.3)
+    sheet.label("met3", "DCLK", outputs[-1], top - 0.3)
     tap_strip(sheet, tap_x, split + 0.4, top, "n")
     tap_strip(sheet, tap_x, bottom, split - 0.4, "p")
     to_rails(sheet, tap_x, (bottom, split - 0.4), (split + 0.4, top), rails)

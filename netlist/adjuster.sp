@@ -92,8 +92,11 @@ XCU C VDD VSS adjuster_unit
 XRC1 C C1 VDD VSS adjuster_restore wn=1 wp=2 $ light load, little crowbar current on the ramp
 XRC2 C1 CLKD VDD VSS adjuster_inv wn=4 wp=8
 
-* DCLK from inverted CLKD, so it rises half a period after the encoder launches D
-XDCK CLKD DCLK VDD VSS adjuster_inv wn=3 wp=6
+* DCLK, CLKD buffered
+* DCLK rises with CLKD, so the receiver takes D a whole period after the edge that launched it.
+* Hold there rests on the encoder's clock tree and clock-to-output outlasting these two stages.
+XDCK1 CLKD DCLKB VDD VSS adjuster_inv wn=1 wp=2 $ small, CLKD also clocks the encoder
+XDCK2 DCLKB DCLK VDD VSS adjuster_inv wn=4 wp=8 $ 50 fF pin and four receiver clock pins
 
 .ends adjuster
 
