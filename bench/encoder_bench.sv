@@ -97,8 +97,8 @@ module encoder_bench;
         if (out == 0) fail($sformatf("cannot write %s", path));
         ready = 1'b1;
 
-        // Run four periods past the last CLK fall, so the last vector reaches its third DCLK edge.
-        #(clk_fall_s + (values.size() + 3) * period_s);
+        // Run five periods past the last CLK fall, so the last vector reaches its fourth DCLK edge.
+        #(clk_fall_s + (values.size() + 4) * period_s);
         $fdisplay(out, "done");
         $fclose(out);
         $finish;
@@ -126,15 +126,10 @@ module encoder_bench;
         clke <= #(eval_delay_s + eval_high_s) 1'b0;
     end
 
-    always @(negedge clke) begin
-        clkd <= #(clkd_delay_s) 1'b1;
-        dclk <= #(dclk_delay_s) 1'b0;
-    end
-
-    always @(posedge clke) begin
-        clkd <= #(clkd_delay_s) 1'b0;
-        dclk <= #(dclk_delay_s) 1'b1;
-    end
+    always @(negedge clke) clkd <= #(clkd_delay_s) 1'b1;
+    always @(posedge clke) clkd <= #(clkd_delay_s) 1'b0;
+    always @(posedge clkd) dclk <= #(dclk_delay_s) 1'b1;
+    always @(negedge clkd) dclk <= #(dclk_delay_s) 1'b0;
 
     // Second latches: each vector lands at its decision time. A metastable bit is unknown until
     // CLKE falls and then settles to the vector's value, before CLKD samples it.
@@ -156,5 +151,9 @@ module encoder_bench;
         falls++;
     end
 
-    always @(posedge dclk) $fdisplay(out, "capture %.9e %b", $realtime, d);
+    // Receiver: D as it stood before the CLKD edge, as in model/jarf.sv. The routed encoder holds
+    // it until after DCLK rises.
+    logic [3:0] d_pin;
+    always @(posedge clkd) d_pin = d;
+    always @(posedge dclk) $fdisplay(out, "capture %.9e %b", $realtime, d_pin);
 endmodule

@@ -160,17 +160,22 @@ def read_record(path, count):
     return falls, captures
 
 
-def count_failures(falls, captures, accepted):
+def hold_ends(falls, timing):
+    """The CLK rise that ends the hold of each CLK fall."""
+    return [fall + float(timing["period_s"]) - float(timing["clk_high_s"]) for fall in falls]
+
+
+def count_failures(ends, captures, accepted):
     """Mismatches, unknown output bits and missing outputs, each vector read as the receiver does:
-    on the third DCLK rising edge after its CLK fall."""
-    if len(falls) != len(accepted):
-        raise MeasureError(f"{len(falls)} CLK falls for {len(accepted)} vectors")
+    on the third DCLK rising edge after the CLK rise that ends its hold."""
+    if len(ends) != len(accepted):
+        raise MeasureError(f"{len(ends)} hold ends for {len(accepted)} vectors")
     times = [time for time, _ in captures]
     if times != sorted(times):
         raise MeasureError("the DCLK captures are out of time order")
     counts = {"compared": 0, "mismatches": 0, "unknown_bits": 0, "missing": 0}
-    for fall, codes in zip(falls, accepted):
-        index = bisect.bisect_right(times, fall) + LATENCY_EDGES - 1
+    for end, codes in zip(ends, accepted):
+        index = bisect.bisect_right(times, end) + LATENCY_EDGES - 1
         if index >= len(captures):
             counts["missing"] += 1
             continue
@@ -239,7 +244,7 @@ def bench():
     simulate(vvp, f"+vectors={folder / 'vectors.txt'}", f"+out={folder / 'record.txt'}")
 
     falls, captures = read_record(folder / "record.txt", len(vectors))
-    counts = count_failures(falls, captures, [accepted for _, _, accepted in vectors])
+    counts = count_failures(hold_ends(falls, params), captures, [accepted for _, _, accepted in vectors])
     if counts["compared"] == 0:
         raise MeasureError("no output was compared")
     print(f"{len(levels)} model codes at levels {min(levels)} to {max(levels)}, {len(vectors)} vectors")

@@ -137,7 +137,7 @@ def mean_delay(starts, ends):
 
 
 def edge_figures(rows, clk_falls, clkd_rises, dclk_rises):
-    """CLK fall to CLKE rise, CLKE high time, CLKE fall to CLKD rise and CLKE rise to DCLK rise, in ns."""
+    """CLK fall to CLKE rise, CLKE high time, CLKE fall to CLKD rise and CLKD rise to DCLK rise, in ns."""
     rows = np.asarray(rows, dtype=float).reshape(-1, 3)
     if len(rows) == 0:
         raise MeasureError("no CLKE cycles to time")
@@ -148,11 +148,14 @@ def edge_figures(rows, clk_falls, clkd_rises, dclk_rises):
             raise MeasureError(f"{before.size} CLK falls in the period before the CLKE rise at {rise:.4g} s")
         falls.append(before[0])
     falls = np.array(falls)
+    clkd_delays = edges.delays(rows[:, 1], clkd_rises)
+    if not np.all(np.isfinite(clkd_delays)):
+        raise MeasureError("a CLKE fall has no CLKD rise after it")
     return {
         "eval_delay": float(np.mean(rows[:, 0] - falls)) * 1e9,
         "eval_high": float(np.mean(rows[:, 1] - rows[:, 0])) * 1e9,
-        "clkd_delay": mean_delay(rows[:, 1], clkd_rises) * 1e9,
-        "dclk_delay": mean_delay(rows[:, 0], dclk_rises) * 1e9,
+        "clkd_delay": float(np.mean(clkd_delays)) * 1e9,
+        "dclk_delay": mean_delay(rows[:, 1] + clkd_delays, dclk_rises) * 1e9,
     }
 
 

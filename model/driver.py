@@ -33,7 +33,7 @@ AMPLITUDE_V = 0.4
 RESET_S = 1.05e-9
 STEP_S = 1e-12
 NOISE_SEED = 1937
-# Conversions simulated for the 64-sample record, with its warm-up and the three DCLK edges of
+# Conversions simulated for the 64-sample record, with its warm-up and the four DCLK edges of
 # latency behind the last one.
 RECORD_SAMPLES = WARMUP + RECORD_LENGTH + 4
 

@@ -42,11 +42,13 @@ class ModelRun:
     end: np.ndarray            # stage-2 outputs at the hold end, N x 15, V
     capture_times: np.ndarray  # DCLK rising edges, s
     capture_gray: np.ndarray   # D at each of them
+    hold_s: float              # CLK low time, from each fall to the rise that ends the hold
 
     def codes(self):
-        """Binary code of every sample, taken on the third DCLK rising edge after its CLK fall."""
+        """Binary code of every sample, taken on the third DCLK rising edge after its hold ends."""
+        ends = self.fall_times + self.hold_s
         return np.array([gray_to_binary(int(self.capture_gray[index]))
-                         for index in capturing_edges(self.fall_times, self.capture_times)])
+                         for index in capturing_edges(ends, self.capture_times)])
 
 
 def build(folder):
@@ -100,7 +102,7 @@ def _numbers(words):
     return values
 
 
-def read_output(path, samples):
+def read_output(path, samples, hold_s):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -152,6 +154,7 @@ def read_output(path, samples):
         end=np.array([records["end"][n] for n in range(samples)]),
         capture_times=np.array([time for time, _ in captures]),
         capture_gray=np.array([gray for _, gray in captures]),
+        hold_s=float(hold_s),
     )
 
 
@@ -166,7 +169,7 @@ def run(params, folder, vvp=None):
     samples = int(params["samples"])
     if params["step_s"] <= 0:
         raise MeasureError("step_s must be positive")
-    steps = (samples + 4) * params["period_s"] / params["step_s"]
+    steps = (samples + 5) * params["period_s"] / params["step_s"]
     out_path.unlink(missing_ok=True)
     simulate(vvp, params_path, out_path, steps)
-    return read_output(out_path, samples)
+    return read_output(out_path, samples, params["period_s"] - params["clk_high_s"])

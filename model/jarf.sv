@@ -191,9 +191,9 @@ module jarf;
             s2[k] = 0.0;
         end
 
-        // The last conversion is captured on the third DCLK edge after its fall, which the
-        // period checks above place within four periods.
-        stop_s = fall_time(samples - 1) + 4.0 * period_s;
+        // The last conversion is captured on the fourth DCLK edge after its fall. CLKD rises
+        // at most three periods after it by the checks above, so five periods cover that edge.
+        stop_s = fall_time(samples - 1) + 5.0 * period_s;
         ready = 1'b1;
 
         while ($realtime < stop_s) begin
@@ -249,21 +249,16 @@ module jarf;
         if (falls > 0 && falls <= samples) write_stage2("end", falls - 1);
     end
 
-    // adjuster: CLKE after CLK falls, CLKD after CLKE falls, DCLK after CLKE rises
+    // adjuster: CLKE after CLK falls, CLKD after CLKE falls, DCLK after CLKD
     always @(negedge clk) begin
         clke <= #(eval_delay_s) 1'b1;
         clke <= #(eval_delay_s + eval_high_s) 1'b0;
     end
 
-    always @(negedge clke) begin
-        clkd <= #(clkd_delay_s) 1'b1;
-        dclk <= #(dclk_delay_s) 1'b0;
-    end
-
-    always @(posedge clke) begin
-        clkd <= #(clkd_delay_s) 1'b0;
-        dclk <= #(dclk_delay_s) 1'b1;
-    end
+    always @(negedge clke) clkd <= #(clkd_delay_s) 1'b1;
+    always @(posedge clke) clkd <= #(clkd_delay_s) 1'b0;
+    always @(posedge clkd) dclk <= #(dclk_delay_s) 1'b1;
+    always @(negedge clkd) dclk <= #(dclk_delay_s) 1'b0;
 
     // preamps and slices, one instance a threshold
     // Keep the preamps as 15 processes rather than a loop in the step loop: Icarus spends more on
@@ -326,7 +321,12 @@ module jarf;
     end
 
     // receiver
-    always @(posedge dclk) $fdisplay(out, "capture %.9e %0d", $realtime, d);
+    // The RTL's D changes at the CLKD edge itself, while the routed encoder's D changes only after
+    // DCLK has risen (the flow's hold check at the receiver). The receiver therefore takes the D
+    // that stood just before the CLKD edge.
+    logic [3:0] d_pin;
+    always @(posedge clkd) d_pin = d;
+    always @(posedge dclk) $fdisplay(out, "capture %.9e %0d", $realtime, d_pin);
 
     task automatic write_stage2(input string label, input int n);
         $fwrite(out, "%s %0d", label, n);

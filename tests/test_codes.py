@@ -17,11 +17,12 @@ def square(time, first_rise, high_fraction):
     return np.where((time >= first_rise) & (phase < high_fraction), VDD, 0.0)
 
 
-def capture_table(codes, dclk_offset=1.4e-9):
+def capture_table(codes, dclk_offset=0.35e-9):
     """CLK high for the first half of each period; DCLK rising dclk_offset after each CLK fall.
 
-    Conversion n is sampled on CLK falling at (n + 0.5) PERIOD and its Gray code appears at
-    the receiver just after the third DCLK rising edge that follows.
+    Conversion n is sampled on CLK falling at (n + 0.5) PERIOD, its hold ends at (n + 1) PERIOD,
+    and its Gray code appears at the receiver just after the LATENCY_EDGES-th DCLK rising edge
+    after that.
     """
     time = np.arange(0, (len(codes) + 6) * PERIOD, 10e-12)
     table = {"time": time, "v(clk)": square(time, 0.0, 0.5),
@@ -29,7 +30,10 @@ def capture_table(codes, dclk_offset=1.4e-9):
     for bit in range(4):
         table[f"v(q{bit})"] = np.zeros_like(time)
     for n, code in enumerate(codes):
-        edge = (n + 0.5) * PERIOD + dclk_offset + (LATENCY_EDGES - 1) * PERIOD
+        first = (n + 0.5) * PERIOD + dclk_offset
+        if first <= (n + 1) * PERIOD:
+            first += PERIOD
+        edge = first + (LATENCY_EDGES - 1) * PERIOD
         window = (time > edge + 0.2e-9) & (time <= edge + PERIOD + 0.2e-9)
         for bit in range(4):
             if (gray(code) >> bit) & 1:
@@ -50,11 +54,21 @@ def test_codes_come_back_in_order():
     assert samples[1] == pytest.approx(1.5 * PERIOD, abs=1e-11)
 
 
-def test_codes_follow_dclk_phase():
-    # a DCLK that rises just after CLK falls must not change which edge captures a conversion
+@pytest.mark.parametrize("offset", [0.05e-9, 1.3e-9, 2.4e-9])
+def test_codes_follow_dclk_phase(offset):
+    # DCLK just after CLK falls, just after it rises, or just before it falls again
     codes = [3, 12, 6, 9]
-    _, found = captured_codes(capture_table(codes, dclk_offset=0.1e-9), VDD, len(codes))
+    _, found = captured_codes(capture_table(codes, dclk_offset=offset), VDD, len(codes))
     assert list(found) == codes
+
+
+def test_code_one_edge_off_is_read_wrong():
+    codes = [3, 12, 6, 9]
+    table = capture_table(codes)
+    for bit in range(4):
+        table[f"v(q{bit})"] = np.roll(table[f"v(q{bit})"], int(PERIOD / 10e-12))
+    _, found = captured_codes(table, VDD, len(codes))
+    assert list(found) != codes
 
 
 def test_short_record_fails():

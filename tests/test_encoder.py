@@ -6,7 +6,7 @@ from measure.common import MeasureError
 
 CASE = encoder.PARAMETERS
 TIMING = dict(period_s=2.5e-9, clk_fall_s=1.29e-9, clk_high_s=1.25e-9, eval_delay_s=0.97e-9,
-              eval_high_s=1.42e-9, clkd_delay_s=0.44e-9, dclk_delay_s=0.88e-9, slice_lock_s=0.24e-9,
+              eval_high_s=1.42e-9, clkd_delay_s=0.44e-9, dclk_delay_s=0.12e-9, slice_lock_s=0.24e-9,
               reset_s=1.05e-9)
 
 
@@ -105,19 +105,19 @@ def record_text(captures, falls=(0.0, 10.0, 20.0)):
 
 
 def test_count_failures_third_edge():
-    falls = [0.0, 10.0, 20.0]
+    ends = [0.0, 10.0, 20.0]
     captures = [(float(time), "0000") for time in range(1, 30, 5)]  # edges at 1, 6, 11, ... 26
     # conversion 0 is read at 11, 1 at 21 and 2 at 31 (missing)
     captures[2] = (11.0, "0011")
     captures[4] = (21.0, "01x0")
     accepted = [{0b0011}, {0b0110}, {0b0000}]
-    counts = encoder.count_failures(falls, captures, accepted)
+    counts = encoder.count_failures(ends, captures, accepted)
     assert counts == {"compared": 2, "mismatches": 0, "unknown_bits": 1, "missing": 1}
 
     # the right code one edge early is a mismatch
     early = list(captures)
     early[1], early[2] = (6.0, "0011"), (11.0, "0000")
-    counts = encoder.count_failures(falls, early, accepted)
+    counts = encoder.count_failures(ends, early, accepted)
     assert counts["mismatches"] == 1
 
 
@@ -165,13 +165,14 @@ def test_bench_passes_the_encoder_on_every_level(bench_vvp, tmp_path):
     encoder.write_vectors(tmp_path / "vectors.txt", TIMING, vectors)
     encoder.simulate(bench_vvp, f"+vectors={tmp_path / 'vectors.txt'}", f"+out={tmp_path / 'record.txt'}")
     falls, captures = encoder.read_record(tmp_path / "record.txt", len(vectors))
+    ends = encoder.hold_ends(falls, TIMING)
     accepted = [accepted for _, _, accepted in vectors]
-    counts = encoder.count_failures(falls, captures, accepted)
+    counts = encoder.count_failures(ends, captures, accepted)
     assert counts == {"compared": len(vectors), "mismatches": 0, "unknown_bits": 0, "missing": 0}
 
     # the same record against codes one level up
     shifted = [{encoder.gray(min(15, gray_to_binary(code) + 1)) for code in codes} for codes in accepted]
-    assert encoder.count_failures(falls, captures, shifted)["mismatches"] > len(vectors) // 2
+    assert encoder.count_failures(ends, captures, shifted)["mismatches"] > len(vectors) // 2
 
 
 def test_bench_refuses_a_cut_vector_file(bench_vvp, tmp_path):

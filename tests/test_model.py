@@ -27,7 +27,7 @@ def ideal(**changes):
         th_gain=1.0, th_a3_per_v2=0.0, th_tau_s=5e-12, aperture_s=0.0, noise_v=0.0, noise_seed=1,
         stage1_gain=100.0, stage1_tau_s=5e-12, stage1_limit_v=0.5,
         stage2_gain=100.0, stage2_tau_s=5e-12, stage2_limit_v=0.5,
-        eval_delay_s=0.95e-9, eval_high_s=1.41e-9, clkd_delay_s=0.5e-9, dclk_delay_s=0.55e-9,
+        eval_delay_s=0.95e-9, eval_high_s=1.41e-9, clkd_delay_s=0.5e-9, dclk_delay_s=0.12e-9,
         slice_lock_s=20e-12, slice_tau_s=10e-12, slice_vref_v=0.5,
     )
     params.update({f"threshold{k}_v": value for k, value in enumerate(THRESHOLDS, start=1)})
@@ -163,7 +163,7 @@ def test_model_refuses_a_bad_parameter_file(vvp, tmp_path, edit, message):
 def test_garbled_output_fails(vvp, tmp_path):
     run(ideal(samples=2), tmp_path, vvp)
     good = (tmp_path / "model.txt").read_text().splitlines()
-    assert read_output(tmp_path / "model.txt", 2).bits.shape == (2, 15)
+    assert read_output(tmp_path / "model.txt", 2, 1.25e-9).bits.shape == (2, 15)
 
     broken = tmp_path / "broken.txt"
     index = next(number for number, line in enumerate(good) if line.startswith("sample 1 "))
@@ -173,15 +173,15 @@ def test_garbled_output_fails(vvp, tmp_path):
     for line in garbled:
         broken.write_text("\n".join(good[:index] + [line] + good[index + 1:]) + "\n")
         with pytest.raises(MeasureError, match="garbled line"):
-            read_output(broken, 2)
+            read_output(broken, 2, 1.25e-9)
 
     broken.write_text("\n".join(good[:-1]) + "\n")
     with pytest.raises(MeasureError, match="does not end with done"):
-        read_output(broken, 2)
+        read_output(broken, 2, 1.25e-9)
 
     broken.write_text("\n".join(line for line in good if not line.startswith("end 1 ")) + "\n")
     with pytest.raises(MeasureError, match="1 end records for 2 samples"):
-        read_output(broken, 2)
+        read_output(broken, 2, 1.25e-9)
 
 
 def test_model_reads_every_listed_parameter(vvp, tmp_path):

@@ -9,8 +9,11 @@ STEP = 10e-12
 END = 45.5e-9
 CYCLES = 18
 CHANGE = 14
-WORKING = {"eval": 1.0e-9, "high": 1.4e-9, "clkd": 0.45e-9, "dclk": 0.48e-9}
-CODE0 = {"eval": 0.98e-9, "high": 1.25e-9, "clkd": 0.47e-9, "dclk": 0.50e-9}
+WORKING = {"eval": 1.0e-9, "high": 1.4e-9, "clkd": 0.45e-9, "dclk": 0.12e-9}
+CODE0 = {"eval": 0.98e-9, "high": 1.25e-9, "clkd": 0.47e-9, "dclk": 0.15e-9}
+
+# DCLK's falling edge trails CLKD's by this much, unlike its rise, so a swapped edge shows
+DCLK_FALL = 0.3e-9
 LOCK = {True: 0.283e-9, False: 0.251e-9}
 START = 1e-3
 
@@ -44,10 +47,10 @@ def write_wave(folder, settle_ns=(0.5,), wrong_cycle=None, wrong_swing=None, loc
     for cycle in range(CYCLES):
         clkd = timing[cycle]["clkd"]
         clkd_times += [rises[cycle] + clkd - half, ends[cycle] + clkd - half]
-        dclk_times += [rises[cycle] + timing[cycle]["dclk"] - half, ends[cycle] + clkd + 30e-12 - half]
+        dclk_times += [rises[cycle] + clkd + DCLK_FALL - half, ends[cycle] + clkd + timing[cycle]["dclk"] - half]
     columns = {"time": time, "v(clk)": clk, "v(clke)": clke,
                "v(clkd)": ramp(time, clkd_times, [SUPPLY] + [0.0, SUPPLY] * CYCLES),
-               "v(dclk)": ramp(time, dclk_times, [0.0] + [SUPPLY, 0.0] * CYCLES)}
+               "v(dclk)": ramp(time, dclk_times, [SUPPLY] + [0.0, SUPPLY] * CYCLES)}
     for bit in range(3):
         level = SUPPLY * ((working_code >> bit) & 1)
         columns[f"v(duty{bit})"] = ramp(time, [38e-9], [level, 0.0 if duty_changes else level], edge=100e-12)

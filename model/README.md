@@ -22,8 +22,8 @@ vvp build/model/jarf.vvp +params=params.txt +out=model.txt
 
 From Python, `model.icarus.run(params, folder)` writes the parameter file, runs the model and
 returns a `ModelRun` of numpy arrays. `ModelRun.codes()` gives the binary code of every sample
-from the capture on the third DCLK rising edge after its CLK fall, the same rule as
-measure/codes.py. Every failure raises `MeasureError`.
+from the capture on the third DCLK rising edge after the CLK rise that ends its hold, the same
+rule as measure/codes.py. Every failure raises `MeasureError`.
 
 The model takes about 20 us of CPU a step, so a 70-period record at 1 ps steps takes about 4 s and
 a 4096-sample record about 3.5 minutes.
@@ -39,7 +39,7 @@ missing, unknown, repeated or unreadable parameter stops the run with `$fatal` (
 | step_s | time step of the analog state |
 | period_s, clk_high_s | CLK period and high time |
 | clk_fall_s | first CLK fall (mid-supply crossing); CLK falls at clk_fall_s + n period_s |
-| samples | CLK falls recorded; the run ends four periods after the last |
+| samples | CLK falls recorded; the run ends five periods after the last |
 | reset_s | RST_N is low until this time |
 | in_amplitude_v, in_frequency_hz, in_phase_rad | differential input A sin(2 pi f t + phase) |
 | th_gain, th_a3_per_v2 | track-and-hold transfer g(x) |
@@ -51,7 +51,7 @@ missing, unknown, repeated or unreadable parameter stops the run with `$fatal` (
 | stage2_gain, stage2_tau_s, stage2_limit_v | preamp stage 2 |
 | eval_delay_s, eval_high_s | CLKE rise after CLK falls, and CLKE high time |
 | clkd_delay_s | CLKD rises this long after CLKE falls and falls this long after CLKE rises |
-| dclk_delay_s | DCLK rises this long after CLKE rises and falls this long after CLKE falls |
+| dclk_delay_s | DCLK rises this long after CLKD rises and falls this long after CLKD falls |
 | slice_lock_s | time from the evaluation edge until the slice stops taking its input |
 | slice_tau_s, slice_vref_v | regeneration time constant, and the level reached at once |
 
@@ -67,7 +67,7 @@ The output file is written as the run goes, one record a line, and ends with `do
 | `sample N T_FALL X_IN Y_HELD BITS META` | CLK fall time, input at the sampling instant, held value with noise, T1..T15 after the evaluation (T1 first), metastable slices |
 | `edge N v1 .. v15` | stage-2 outputs at the evaluation edge of sample N |
 | `end N v1 .. v15` | stage-2 outputs at the end of its hold (the next CLK rise) |
-| `capture T GRAY` | each DCLK rising edge and the encoder's D at it |
+| `capture T GRAY` | each DCLK rising edge and the D that the receiver takes there, which is D as it stood just before the CLKD rise |
 
 The edge and end values are the last ones on the step grid at those edges, so they can be up to one
 step early.
