@@ -130,10 +130,13 @@ second reading of the plan and the specification, in which nothing was simulated
      - blocks a row
      - With DCLK in phase with CLKD, D changes one clock-to-output delay after DCLK rises, so a
        receiver that captures on DCLK races the data.
-     - DCLK is CLKD inverted, so it rises about 1.1 ns after D is launched.
+     - DCLK is CLKD buffered by two inverters, and the receiver takes D one period after the
+       CLKD edge that launched it. Inverting CLKD instead left D 1.38 ns, which missed setup by
+       0.855 ns at the slow corner (doc/failures.rst).
      - The whole-circuit benches capture D in four sky130_fd_sc_hd__dfxtp_1 flip-flops clocked
-       by DCLK and read the codes from them. Setup and hold of D against DCLK wait for the
-       encoder's timing constraints (pending).
+       by DCLK and read the codes from them. ``encoder_flow`` times D against DCLK's earliest and
+       latest rise from ``resolve``: setup at the D ports +0.09 ns at ss_n40C_1v60, hold +0.39 ns
+       at ff_100C_1v95. The row stays pending on the vote-to-Gray register path (-0.205 ns).
    * - SR3
      - blocks a row
      - A model with ideal thresholds can pass its worst-corner SNDR row while bowed thresholds

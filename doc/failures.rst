@@ -533,3 +533,31 @@ recovery of the real stage, whose discharging side is pulled down by its bleed a
 resistor, before it can follow the transistors code by code. At ss_cold (``make model-records``
 on commit 6175b6e) 14 of 64 codes differ and the two SNDRs are 0.49 dB apart. The own row
 ``agreement_codes`` stays in signoff/pending with 10 of 64 at tt (CI on commit 509d267).
+
+Receiver setup missed with DCLK inverted
+----------------------------------------
+
+DCLK was CLKD inverted by one inverter, so it rose 1.379 to 1.756 ns after CLKD (tt at DUTY 7,
+and ss_cold at DUTY 0), and the receiver had to take D within that time of the CLKD edge that
+launched it. On the routed encoder at ss_n40C_1v60 with the 5% derate, D took 1.81 ns to reach
+the pin (clock tree 0.55 ns, dfrtp clock-to-output 0.94 ns, port buffer 0.31 ns), and the
+receiver's dfxtp_1 needs 0.429 ns of setup, so ``encoder_flow`` gave -0.855 ns of setup slack.
+The fastest reset flip-flop alone needs about 1.05 ns into 31.5 fF at that corner, so no flow
+setting could close it.
+
+DCLK is now CLKD buffered by two inverters (XDCK1 and XDCK2 in the adjuster), as the port table
+has it. It rises 0.126, 0.165 and 0.248 ns after CLKD at ff_hot, tt and ss_cold, and the
+receiver takes D on the DCLK edge one period after the one that follows its launching CLKD edge.
+D must not change before DCLK rises, so hold at the receiver now rests on the encoder's clock
+tree and clock-to-output being longer than the two inverters. The flow checks it with the
+constraint's multicycle path. The D ports now meet setup with about 0.1 ns to spare at the slow
+corner.
+
+One edge more of latency follows. The previous conversion's CLKD edge now comes 0.05 ns before
+to 0.28 ns after the next CLK fall at ff_hot, so the receiver's edge is counted from the CLK rise
+that ends the hold: the third DCLK rising edge after it. On the whole circuit at tt the ramp
+gives all 16 codes with no reversal and the sine 25.36 dB, the same as before.
+
+The vote-to-Gray register path still misses at the slow corner, by 0.205 ns once the XOR gates
+and the cells with three or more devices in series are kept out of synthesis (0.393 ns with
+them). The other attempts are listed with the ``encoder_setup`` row in signoff/pending.

@@ -30,3 +30,9 @@ export CORE_AREA = 5.52 5.44 54.74 54.4
 
 export OR_SEED = 1
 export NUM_CORES ?= 2
+
+# Synthesis
+# Cells with three or more devices in series, and the XOR gates, are left out. At ss_n40C_1v60 they
+# took 0.5 ns a stage on the vote-to-Gray path, which ABC maps on the typical Liberty, where they
+# look cheap. Without them the path missed by 0.21 ns instead of 0.39 ns.
+export DONT_USE_CELLS += sky130_fd_sc_hd__a211oi_* sky130_fd_sc_hd__o211ai_* sky130_fd_sc_hd__a2111oi_* sky130_fd_sc_hd__o2111ai_* sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor3_* sky130_fd_sc_hd__xnor2_* sky130_fd_sc_hd__xor2_* sky130_fd_sc_hd__xnor3_* sky130_fd_sc_hd__xor3_*

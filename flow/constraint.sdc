@@ -20,14 +20,20 @@ set_input_delay -clock CLKD -min 0.318751 $t_ports
 set_input_transition 0.4 $t_ports
 
 # Receiver on DCLK
-# DCLK is CLKD inverted, and rises clkd_before_rise + dclk_delay after the CLKD rise, with
-# dclk_delay from the resolve bench in the same CI run (extracted adjuster at all three corners).
-# Earliest 0.495001 + 0.884009 = 1.379010 ns (tt, DUTY 7), latest 0.666803 + 1.089310 = 1.756113 ns
-# (ss_cold, DUTY 0). The virtual clock's edge sits at the earliest rise, and the spread is its late
-# source latency, so setup is checked against 1.379 ns and hold against 1.756 - 2.5 ns.
-create_clock -name DCLK -period $period -waveform [list 1.379010 [expr {1.379010 + $period / 2}]]
+# DCLK is CLKD buffered by two inverters in the adjuster. dclk_delay_ns (CLKD rise to DCLK rise,
+# working code and DUTY 0) comes from the resolve bench on the extracted adjuster, signoff sim runs
+# on commit d082935: 0.1259 ns at ff_hot, 0.1650 at tt and 0.2477 at ss_cold.
+# The virtual clock's edge sits at the earliest rise, and the spread is its late source latency.
+set dclk_early 0.1259
+set dclk_late 0.2477
+create_clock -name DCLK -period $period -waveform [list $dclk_early [expr {$dclk_early + $period / 2}]]
 set_clock_latency -source -early 0 [get_clocks DCLK]
-set_clock_latency -source -late [expr {1.756113 - 1.379010}] [get_clocks DCLK]
+set_clock_latency -source -late [expr {$dclk_late - $dclk_early}] [get_clocks DCLK]
+
+# D launched on a CLKD edge is taken on the DCLK edge one period after the buffered copy of that
+# same CLKD edge. The hold check then falls on the buffered copy itself, so D must not change
+# before DCLK has risen.
+set_multicycle_path -setup 2 -from [get_clocks CLKD] -to [get_clocks DCLK]
 
 # Four sky130_fd_sc_hd__dfxtp_1 capture D. Their setup and hold come from OpenSTA on the slow and
 # fast Liberty files, with DCLK's rising edge between 0.08 ns (fast) and 0.25 ns (slow) and D's at
