@@ -99,7 +99,8 @@ A conversion is sampled on a CLK falling edge. The slices evaluate while CLKE is
 second latches hold the decision through the reset phase. The encoder takes the thermometer code on
 the next CLKD rising edge, in the middle of the reset phase, and launches the Gray code on the CLKD
 rising edge after that. DCLK is CLKD buffered, so the receiver takes each code a whole period after
-it is launched. The receiver reads conversion n on the fourth DCLK rising edge after its CLK fall.
+it is launched. The receiver reads each conversion on the third DCLK rising edge after the CLK
+rise that ends its hold.
 
 The encoder is routed by the kit's stock OpenROAD flow (``make flow``) and timed at the slow
 (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5% derate. The arrival of T is taken

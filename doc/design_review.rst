@@ -296,7 +296,7 @@ Review of the drawn core
 ------------------------
 
 The drawn core's figures were read against the plan once more, and DR16 to DR20 are the faults
-found there. RV10 and RV11 are the repairs that followed, each with the run that covers it.
+found there. RV10 to RV12 are the repairs that followed, each with the run that covers it.
 Figures are from ``signoff sim`` runs unless a row says otherwise.
 
 .. list-table::
@@ -378,3 +378,22 @@ Figures are from ``signoff sim`` runs unless a row says otherwise.
      - ``model`` at every corner (``model_sndr``, stretch row ``duty_gain``), ``agreement`` at tt
        (``model_agreement``, own row ``agreement_codes``), the planted fault
        ``ladder_segment_long``, and ``make model-records`` (doc/model_records.rst).
+   * - RV12
+     - blocks a row
+     - The encoder rows (``encoder_bench``, ``encoder_reset``, ``encoder_setup``, ``encoder_hold``,
+       ``encoder_routed``) had no bench, there was no datasheet, an integrator had no deck to run
+       the IP outside the sign-off command, and ``make conversion`` stopped at ``import gdstk`` on
+       a fresh machine.
+     - ``encoder_bench`` drives ``rtl/encoder.sv`` with the model's codes at tt, every single
+       bubble and every metastable bit, against a reference rule in ``measure/encoder.py``.
+       ``encoder_reset`` counts unknown outputs under reset on the RTL and the mapped netlist.
+       ``flow/encoder_flow.sh`` runs the stock OpenROAD flow at the slow and fast Liberty
+       corners with a 5% derate, T's arrival from the duty bench and D against DCLK. DCLK became
+       CLKD buffered (SR2), and the Gray bits became ORs of thermometer windows. The datasheet
+       (doc/datasheet.rst) takes its tables and plots from a named CI run. ``bench/integration.sp``
+       runs in plain ngspice with the PDK's library, and both README commands install
+       ``requirements.txt`` through one stamp target.
+     - ``encoder_bench``, ``encoder_reset`` and ``encoder_flow`` in CI, the planted fault
+       ``vote_wrong_neighbour`` (477 failures), ``make integration`` (eight codes equal to their
+       input levels at tt), and a fresh clone with an empty HOME. ``encoder_setup`` stays
+       pending at -0.032 ns (doc/failures.rst).

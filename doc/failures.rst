@@ -558,6 +558,16 @@ to 0.28 ns after the next CLK fall at ff_hot, so the receiver's edge is counted 
 that ends the hold: the third DCLK rising edge after it. On the whole circuit at tt the ramp
 gives all 16 codes with no reversal and the sine 25.36 dB, the same as before.
 
-The vote-to-Gray register path still misses at the slow corner, by 0.205 ns once the XOR gates
-and the cells with three or more devices in series are kept out of synthesis (0.393 ns with
-them). The other attempts are listed with the ``encoder_setup`` row in signoff/pending.
+The vote-to-Gray register path still missed at the slow corner, by 0.205 ns once the XOR gates
+and the cells with three or more devices in series were kept out of synthesis (0.393 ns with
+them). ABC maps on the typical Liberty, where or4_1 and maj3_1 look cheap, but at ss_n40C_1v60
+one or4_1 took 1.4 ns. The encoder now takes each Gray bit as an OR of windows of the corrected
+thermometer instead of a one-hot top (at most four windows for bit 0, against eight one-hot
+terms), and or3, or4, and4, nand4, maj3 and the a311 and o311 cells are left out as well. The path
+then misses by 0.032 ns (sampled register 0.84 ns, four gates 1.46 ns, setup 0.36 ns, 0.05 ns of
+clock pessimism removed), and the fast corner meets setup with 0.32 ns. Each further exclusion
+tried moved ABC to another slow cell: the nor4b cells gave -0.109 ns, nand3 as well -0.156 ns, the
+a221 cells -1.04 ns, the a31, o31, a32 and o32 cells -0.96 ns, and no dfrtp_1 -0.093 ns. A
+synthesis clock of 1.1 ns and a footprint-free repair changed nothing, and the slow Liberty could
+not be given to synthesis from the design's configuration, because the platform sets LIB_FILES
+after it. The ``encoder_setup`` row stays pending with -0.032 ns.

@@ -32,7 +32,15 @@ export OR_SEED = 1
 export NUM_CORES ?= 2
 
 # Synthesis
-# Cells with three or more devices in series, and the XOR gates, are left out. At ss_n40C_1v60 they
-# took 0.5 ns a stage on the vote-to-Gray path, which ABC maps on the typical Liberty, where they
-# look cheap. Without them the path missed by 0.21 ns instead of 0.39 ns.
-export DONT_USE_CELLS += sky130_fd_sc_hd__a211oi_* sky130_fd_sc_hd__o211ai_* sky130_fd_sc_hd__a2111oi_* sky130_fd_sc_hd__o2111ai_* sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor3_* sky130_fd_sc_hd__xnor2_* sky130_fd_sc_hd__xor2_* sky130_fd_sc_hd__xnor3_* sky130_fd_sc_hd__xor3_*
+# ABC maps on the typical Liberty, where cells with three or four devices in series and the XOR
+# gates look cheap, but at ss_n40C_1v60 each of them took 0.45 to 1.4 ns on the vote-to-Gray path
+# (or4_1 1.4 ns, maj3_1 0.9 ns, a311oi_1 0.45 ns). They are left out, so the path is built from
+# two-high stacks.
+export DONT_USE_CELLS += \
+  sky130_fd_sc_hd__a211oi_* sky130_fd_sc_hd__o211ai_* sky130_fd_sc_hd__a2111oi_* sky130_fd_sc_hd__o2111ai_* \
+  sky130_fd_sc_hd__a311oi_* sky130_fd_sc_hd__a311o_* sky130_fd_sc_hd__o311ai_* sky130_fd_sc_hd__o311a_* \
+  sky130_fd_sc_hd__nor3_* sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* \
+  sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
+  sky130_fd_sc_hd__and4_* sky130_fd_sc_hd__and4b_* sky130_fd_sc_hd__and4bb_* \
+  sky130_fd_sc_hd__nand4_* sky130_fd_sc_hd__nand4b_* sky130_fd_sc_hd__nand4bb_* sky130_fd_sc_hd__maj3_* \
+  sky130_fd_sc_hd__xnor2_* sky130_fd_sc_hd__xor2_* sky130_fd_sc_hd__xnor3_* sky130_fd_sc_hd__xor3_*

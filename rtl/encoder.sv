@@ -1,9 +1,9 @@
 // Thermometer-to-Gray encoder for the flash comparators.
-// The comparator outputs are registered on the encoder clock, each bit is replaced by the
+// The comparator outputs are registered on the encoder clock, and each bit is replaced by the
 // majority of itself and its two neighbours (with T0 = 1 and T(2^BITS) = 0 at the ends) to
-// remove single bubbles, the top of the corrected thermometer is found as a one-hot word, and
-// the Gray code of that position is registered at the output. Reset is asynchronous and
-// clears both registers.
+// remove single bubbles. Each Gray bit is then an OR of windows of the corrected thermometer,
+// which is shallower than finding the top as a one-hot word, and it is registered at the output.
+// Reset is asynchronous and clears both registers.
 module encoder #(
     parameter int BITS = 4
 ) (
@@ -17,7 +17,6 @@ module encoder #(
     logic [LEVELS-1:1] sampled;
     logic [LEVELS:0]   padded;
     logic [LEVELS-1:1] voted;
-    logic [LEVELS-1:1] top;
     logic [BITS-1:0]   gray;
 
     // input register
@@ -35,18 +34,15 @@ module encoder #(
         end
     end
 
-    // one-hot top of the thermometer
+    // Gray code straight from the corrected thermometer
+    // Gray bit i of a level L is set where L mod 2^(i+2) lies in [2^i, 3 2^i), so it is an OR of
+    // windows voted[start] & !voted[start + 2^(i+1)]. A window that runs past the top is open.
     always_comb begin
-        for (int k = 1; k < LEVELS; k++) begin
-            top[k] = voted[k] & ((k == LEVELS - 1) ? 1'b1 : !voted[k+1]);
-        end
-    end
-
-    // gray code of the top position
-    always_comb begin
-        gray = '0;
-        for (int k = 1; k < LEVELS; k++) begin
-            if (top[k]) gray = gray | BITS'(k ^ (k >> 1));
+        for (int i = 0; i < BITS; i++) begin
+            gray[i] = 1'b0;
+            for (int start = 2 ** i; start < LEVELS; start += 2 ** (i + 2)) begin
+                gray[i] = gray[i] | (voted[start] & ((start + 2 ** (i + 1) < LEVELS) ? !voted[start + 2 ** (i + 1)] : 1'b1));
+            end
         end
     end
 

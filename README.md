@@ -166,7 +166,7 @@ failed there is on the pending list.
 | DUTY[2:0], DELAY[2:0] | input | CMOS | adjuster codes, static |
 | RST_N | input | CMOS | encoder reset, asynchronous assert |
 | D[3:0] | output | CMOS | Gray code, captured on DCLK rising |
-| DCLK | output | CMOS | CLKD inverted, rises half a period after D changes |
+| DCLK | output | CMOS | CLKD buffered, captures D one period after the encoder launches it |
 
 The working codes are DUTY = 4 and DELAY = 4 (`bench/codes.sp`), held at every corner. DUTY 4 is
 the code nearest 56% at tt. With the drawn core, DELAY 4 puts the evaluation edge 0.97 ns after CLK
@@ -175,7 +175,8 @@ of the measured evaluation window at tt, but that window is empty (the stage-2 o
 1.1 to 1.2 ns after CLK falls), and a later code would put the ss_cold edge past the end of the hold.
 On the schematic DELAY 4 was the latest code at which a slice kept its decision when its input swung
 to the opposite full scale as the hold ended at ss_cold. `doc/failures.rst` has both cases. A conversion sampled on a CLK
-falling edge is captured by the receiver on the third DCLK rising edge after it.
+falling edge is captured by the receiver on the third DCLK rising edge after the CLK rise that ends
+its hold.
 
 ## How it works
 
@@ -185,7 +186,7 @@ DUTY units, so it falls later than chain A. Both are restored near half the supp
 low-threshold inverters and combined in a NAND, so CLKE rises with chain A and falls with chain B.
 Every delay that places an edge is a MIM unit charged from the bias current, which is why the
 DUTY unit stays between 48 and 52 ps over the corners. CLKD samples the slices' second latches in
-the middle of their reset phase, and DCLK is CLKD inverted.
+the middle of their reset phase, and DCLK is CLKD buffered by two inverters.
 
 The slice is a double-tail comparator. Its input pair charges two integrating nodes while CLKE is
 high, and once both pass VDD - Vtp the latch has taken its decision and no longer sees the input.
@@ -257,12 +258,14 @@ codes differ.
 ## The encoder
 
 `rtl/encoder.sv` registers T1..T15 on CLKD rising, replaces each bit by the majority of itself and
-its two neighbours (with T0 = 1 and T16 = 0 at the ends), takes the top of the corrected
-thermometer as a one-hot word and registers its Gray code. RST_N clears both registers
-asynchronously. The receiver takes a conversion on the third DCLK rising edge after its CLK fall.
+its two neighbours (with T0 = 1 and T16 = 0 at the ends), and registers the Gray code of the
+corrected thermometer. Each Gray bit is an OR of windows of the thermometer (bit 0 is
+T1 & !T3 | T5 & !T7 | T9 & !T11 | T13 & !T15 after the vote), which is shallower than finding the
+top as a one-hot word. RST_N clears both registers asynchronously. The receiver takes a conversion
+on the third DCLK rising edge after the CLK rise that ends its hold.
 
 The `encoder_bench` bench runs the model with the parameters that the model bench wrote at tt in
-the CI run on 509d267 (`tests/cases/model_parameters_tt.txt`). Its slices give the 71 clean
+commit c336217 (`tests/cases/model_parameters_tt.txt`). Its slices give the 71 clean
 thermometer codes of a full-scale sine, which reach every level from 0 to 15. `bench/encoder_bench.sv`
 then feeds each code to the encoder on the model's CLKE, CLKD and DCLK edges in three forms:
 
@@ -285,7 +288,7 @@ which reset is held, and at every change, and each unknown bit counts. The bench
 older than the RTL, so run `make encoder` after an edit.
 
 The planted fault `tests/faults/vote_wrong_neighbour.patch` makes the vote's third term repeat
-T[k] and T[k+1]. Clean codes still convert, and `encoder_bench` counts 801 failures.
+T[k] and T[k+1]. Clean codes still convert, and `encoder_bench` counts 477 failures.
 
 ## Layout
 
