@@ -37,30 +37,7 @@ def kit_verilog():
 
 # model parameters
 
-def read_parameters(path):
-    """`name value [source]` lines of a parameter file written by the model bench."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    params = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        try:
-            value = float(words[1])
-        except (IndexError, ValueError):
-            raise MeasureError(f"{path}:{number}: no value for {words[0]}") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: {words[0]} is {value}")
-        if words[0] in params:
-            raise MeasureError(f"{path}:{number}: {words[0]} given twice")
-        params[words[0]] = value
-    missing = [name for name in icarus.PARAMETER_NAMES if name not in params]
-    unknown = sorted(set(params) - set(icarus.PARAMETER_NAMES))
-    if missing or unknown:
-        raise MeasureError(f"{path}: missing {', '.join(missing) or 'none'}; unknown {', '.join(unknown) or 'none'}")
-    return params
+read_parameters = icarus.read_parameters
 
 
 # reference

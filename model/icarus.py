@@ -176,21 +176,27 @@ def run(params, folder, vvp=None):
 
 
 def read_parameters(path):
-    """The parameters that write_parameters left beside a run."""
+    """`name value` lines, with an optional note after the value, as the model bench and
+    write_parameters leave them. Every parameter must be given once, as a finite number."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     params = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
-            continue
         words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] not in PARAMETER_NAMES:
+            raise MeasureError(f"{path}:{number}: unknown parameter {words[0]}")
+        if words[0] in params:
+            raise MeasureError(f"{path}:{number}: {words[0]} given twice")
         try:
-            if len(words) != 2 or words[0] not in PARAMETER_NAMES:
-                raise ValueError
-            params[words[0]] = _numbers(words[1:])[0]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: garbled parameter line: {line[:80]}") from None
+            value = float(words[1])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}:{number}: no value for {words[0]}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {words[0]} is {value}")
+        params[words[0]] = value
     missing = [name for name in PARAMETER_NAMES if name not in params]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")

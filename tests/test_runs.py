@@ -86,7 +86,7 @@ def test_garbled_or_missing_model_run_fails(vvp, tmp_path):
     params = tmp_path / "params.txt"
     text = params.read_text()
     params.write_text(text.replace("th_gain 1.0", "th_gain one"))
-    with pytest.raises(MeasureError, match="garbled parameter line"):
+    with pytest.raises(MeasureError, match="no value for th_gain"):
         read_run(tmp_path)
     params.write_text("\n".join(line for line in text.splitlines() if not line.startswith("samples")))
     with pytest.raises(MeasureError, match="lacks samples"):
