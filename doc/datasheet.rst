@@ -105,7 +105,10 @@ rise that ends its hold.
 The encoder is routed by the kit's stock OpenROAD flow (``make flow``) and timed at the slow
 (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5% derate. The arrival of T is taken
 from the duty bench at the worst DUTY code and corner, and D is checked against DCLK at the
-receiver for setup and hold. The slacks are in the table of every row below.
+receiver for setup and hold. In the CI run on d6ef0d6 the routed encoder met hold at both corners
+(+0.121 ns slow, +0.209 ns fast) and setup at the fast corner (+0.323 ns), and missed setup at the
+slow corner by 0.032 ns on the path from the input register through the vote to the Gray output
+register. The D ports met setup against DCLK at both corners.
 
 Results
 -------
@@ -183,7 +186,9 @@ levels, each in the middle of its code, and a receiver of four dfxtp_1 captures 
    make integration
 
 ``make integration`` builds the encoder netlist and the extracted cells, runs ngspice from the
-project's root and prints each conversion against the code of its input level. It fails when a
+project's root and prints each conversion against the code of its input level. On commit d6ef0d6
+at tt it gave codes 0, 15, 4, 11, 7, 8, 2 and 13, each equal to its input level, in 4.5 CPU
+minutes. It fails when a
 code differs. To use another corner, change the ``.lib`` section (tt, ss, ff and the others that
 the PDK lists), ``vdd`` and ``.temp`` at the top of the deck.
 
@@ -192,4 +197,30 @@ Open items
 
 Every row that is missed stands in ``signoff/pending`` with its best figure and the attempts made on
 it, which doc/failures.rst records with their causes. The status column above marks them
-"missed, pending".
+"missed, pending". In the CI run on d6ef0d6 they were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Cause
+   * - ``encoder_setup``
+     - -0.032 ns at ss_n40C_1v60
+     - the vote-to-Gray path through four gates at the slow Liberty corner
+   * - ``eval_margin_typical_fast``
+     - -0.176 ns at tt, -0.229 ns at ff_hot
+     - the stage-2 outputs settle 1.11 to 1.15 ns after CLK falls, after the evaluation edge
+   * - ``resolve_swing_slow``
+     - 0 at ss_cold
+     - the drawn slice locks 0.336 ns after its edge, past the hold end
+   * - ``stage1_tau``
+     - 171.4 ps
+     - 100 ps needs at least 1.6 times the stage-1 current
+   * - ``agreement_codes``
+     - 10 of 64
+     - the model's stage 2 lacks the real stage's large-signal recovery
+
+Outside CI, ``make crossings`` lists misses at the crossings of the ranges (doc/crossings.rst),
+and the 300-sample linearity run (``make yield300``) has not yet given a yield, because two of
+its samples failed to run.

@@ -195,7 +195,14 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - The ramp and sine run the synthesised encoder in Icarus through ``d_cosim`` (DR8's step),
        and power keeps it on transistors. The ramp at tt then took 7.5 minutes, where it took
        12.9 on transistors.
-     - CI's own timing: ``.ci/run`` on a clean clone of 509d267 with an empty HOME, on 8 cores
+     - CI's own timing: ``.ci/run`` on a clean clone of d6ef0d6 with an empty HOME, on 8 cores
+       with nothing else running but a one-core ``make integration`` in its last 5 minutes, took
+       59.6 minutes and 400 CPU minutes (397 user, 1.9 system). core.toml's benches took 743 s,
+       jarf.toml's rows 3171 s and its three planted faults 368 s. The encoder's bench, reset test
+       and flow add about 2 CPU minutes, so most of the rise from 509d267 is not theirs; the
+       whole-circuit sine runs 2.5 ns longer, and the agreement bench's sine was again the last
+       job of the rows. CI's 30-minute aim is the subject of DR20. Before that, ``.ci/run`` on a
+       clean clone of 509d267 with an empty HOME, on 8 cores
        with nothing else running, took 49.2 minutes and 340 CPU minutes (338 user, 1.8 system),
        against 71 minutes and 412 CPU minutes on 1258223, though the model and agreement benches
        and the model fault are new (RV10, RV11). The two configurations ran side by side:

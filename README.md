@@ -19,20 +19,23 @@ IBIAS ─► bias ─► VBN, VBP (every block, the adjuster's starved stages to
 
 ## Results
 
-Every figure below was made by `signoff run` in `.ci/run` on a clean clone of commit 509d267. The
-front end (th, ladder, preamp_array, bias) is simulated as hand-written schematics with junction
-areas and estimated wire loads. The slice and the adjuster are simulated as their drawn layouts,
-extracted with capacitance, in every bench that holds them, so those figures are marked
-"extracted". Model figures come from the real-number model with parameters that its bench took
-from block decks at the same corner in the same run.
+Every figure below was made by `signoff run` in `.ci/run` on a clean clone of commit d6ef0d6, and
+`doc/datasheet.rst` holds the full tables (every row at every corner, aperture delay, offset and
+gain error at the corners and crossings, power by block, the edge and duty at every DUTY code) and
+the plots, all written by `make datasheet` from that run. The front end (th, ladder, preamp_array,
+bias) is simulated as hand-written schematics with junction areas and estimated wire loads. The
+slice and the adjuster are simulated as their drawn layouts, extracted with capacitance, in every
+bench that holds them, so "core extracted" marks a whole-circuit or block figure with that mix.
+Model figures come from the real-number model with parameters that its bench took from block decks
+at the same corner in the same run. The encoder rows come from Icarus and the OpenROAD flow.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Distinct codes on the interleaved ramp, worse half | at least 16 | 16 | 16 | 16 | core extracted | met |
 | Code reversals on the ramp, worse half | at most 0 | 0 | 0 | 0 | core extracted | met |
 | SNDR, whole circuit, 64-sample record at 193.75 MHz | at least 22 dB at tt | 25.36 dB | | | core extracted | met |
-| Power, every supply, reference and the bias current | at most 40 mW at tt | 36.49 mW | | | core extracted | met |
-| Track-and-hold SNDR, clocked and loaded as in the converter | at least 38 dB | 56.2 dB | 54.5 dB | 53.2 dB | core extracted | met |
+| Power, every supply, reference and the bias current | at most 40 mW at tt | 36.47 mW | | | core extracted | met |
+| Track-and-hold SNDR, clocked and loaded as in the converter | at least 38 dB | 56.6 dB | 54.7 dB | 53.3 dB | core extracted | met |
 | Linearity yield, 30 mismatch samples at 1.62 V | at least 0.9 at tt | 1 (30 of 30) | | | core extracted | met |
 | First latch within 10% of the rails, 10 mV overdrive | at most 1.3 ns at ss_cold | | 1.027 ns | | core extracted | met |
 | Second latch holds the right decision, +10 and -10 mV | 1 at ss_cold | | 1 | | core extracted | met |
@@ -43,34 +46,22 @@ from block decks at the same corner in the same run.
 | SNDR from the model, 64-sample record | at least 22 dB | 26.11 dB | 25.80 dB | 25.11 dB | model | met |
 | Model against the whole circuit, SNDR difference | at most 1.5 dB at tt | 0.62 dB | | | model and core extracted | met |
 | SNDR gain of the working DUTY code over DUTY 0, from the model (stretch) | at least 1.5 dB at ss_cold | | -0.40 dB | | model | missed, gates nothing |
+| Encoder bench, mismatches against the reference | 0 | 0 of 3266 vectors | | | RTL in Icarus | met |
+| Encoder outputs unknown under reset | 0 | 0 | | | RTL and mapped netlist in Icarus | met |
+| Encoder setup slack, slow and fast Liberty, 5% derate | at least 0 | -0.032 ns (slow), +0.32 ns (fast) | | | routed encoder | pending |
+| Encoder hold slack | at least 0 | +0.121 ns (slow), +0.21 ns (fast) | | | routed encoder | met |
+| Encoder routing violations | 0 | 0 | | | routed encoder | met |
 | Codes in which the model and the whole circuit differ (own row) | at most 2 of 64 at tt | 10 | | | model and core extracted | pending |
-| CLKD rise inside the reset phase, worst DUTY code (own row) | at least 0.2 ns | 0.435 ns | 0.319 ns | 0.346 ns | extracted | met |
+| CLKD rise inside the reset phase, worst DUTY code (own row) | at least 0.2 ns | 0.430 ns | 0.326 ns | 0.342 ns | extracted | met |
 | Decision kept when the input swings away as the hold ends (own rows, split by corner) | 1 | 1 | 0 | 1 | extracted | met at tt and ff_hot, pending at ss_cold |
-| Evaluation edge inside the measured window (own rows, split by corner) | at least 0 ns | -0.176 ns | 0.017 ns | -0.228 ns | core extracted | met at ss_cold, pending at tt and ff_hot |
+| Evaluation edge inside the measured window (own rows, split by corner) | at least 0 ns | -0.176 ns | 0.017 ns | -0.229 ns | core extracted | met at ss_cold, pending at tt and ff_hot |
 | Worst DNL of the nominal clocked thresholds (own row) | at most 0.1 LSB | 0.037 LSB | 0.025 LSB | 0.048 LSB | core extracted | met |
 | Largest voltage across a thin oxide at 1.98 V, oxide bench (own row) | at most 1.98 V | 1.743 V | 1.783 V | 1.695 V | schematic | met |
 | Stage-1 time constant, mean of 30 samples at 1.62 V (own row) | at most 100 ps at tt | 171.4 ps | | | core extracted | pending |
-| Encoder bench, reset test, setup and hold slack, routing | | | | | | not built |
 
-In the 30 linearity samples the worst DNL was 0.389 LSB and the worst INL 0.405 LSB, the slices
-added 1.9 mV rms at the input, and the stage-1 time constant ranged from 166.8 to 177.0 ps. The planted faults were all caught in the same run:
-`thin_recharge_device` (oxide row) and `ladder_segment_long` (model row) in `signoff/jarf.toml`,
-and `straight_input_pair` (LVS) in `signoff/core.toml`.
-
-The power bench (tt, whole circuit converting the full-scale sine, averaged over 16 cycles after
-40 ns) gives each block's share:
-
-| Block | mW |
-|---|---|
-| track-and-hold, both sides with their followers | 6.15 |
-| ladder and its replica followers | 2.29 |
-| preamp stage 1 | 12.64 |
-| preamp stage 2 | 8.31 |
-| slices (extracted) | 3.37 |
-| adjuster (extracted) | 2.95 |
-| encoder (kit cells on transistors) | 0.34 |
-| bias, with the IBIAS pin | 0.44 |
-| total | 36.49 |
+The planted faults were all caught in the same run: `thin_recharge_device` (oxide row, 2.160 V),
+`ladder_segment_long` (model row, 19.86 dB) and `vote_wrong_neighbour` (encoder bench, 477
+failures) in `signoff/jarf.toml`, and `straight_input_pair` (LVS) in `signoff/core.toml`.
 
 A few more figures from the same run:
 
@@ -84,15 +75,16 @@ A few more figures from the same run:
 | First-latch regeneration time constant (resolve) | 92 ps | 114 ps | 74 ps |
 | First latch within 10% of the rails, 10 mV (resolve) | 0.829 ns | 1.027 ns | 0.748 ns |
 | CLKE high at the working code and at DUTY 0 (resolve) | 1.419 and 1.252 ns | 1.431 and 1.253 ns | 1.425 and 1.239 ns |
+| DCLK after CLKD rises (resolve) | 0.165 ns | 0.248 ns | 0.126 ns |
 | Track-and-hold noise, estimate from .noise (th) | 260 uV | 237 uV | 294 uV |
 | Model SNDR at DUTY 0 (model) | 26.11 dB | 26.21 dB | 25.04 dB |
-| Ideal 4-bit quantiser on the sine's 64 samples | 25.27 dB | | |
 
 The track-and-hold noise is an estimate from `.noise` in track, printed by the th bench apart from
 its transient SNDR, since ngspice's devices are silent in a transient. The drawn slice is 512.6 um2
 and the drawn adjuster 16327 um2. In the same CI run `signoff run signoff/core.toml` ended SIGNOFF
 PASS, with `duty_step` at 2.01, 2.32 and 1.94% and `resolve_settle` at 1.027 ns at ss_cold on the
-extracted cells.
+extracted cells, and `signoff run signoff/jarf.toml` ended SIGNOFF OPEN, with 23 of 28 rows met and
+every other row in `signoff/pending`.
 
 ### Track-and-hold alone
 
@@ -355,6 +347,11 @@ schematic, as the specification sets the linearity row. It takes about 900 CPU m
 `make clock-duty` runs the whole-circuit ramp at ss_cold and ff_hot with the bench clock high 45%
 and 55% of the period (the deck parameter `clk_high`, 0.5 by default), four runs side by side, and
 writes `doc/clock_duty.rst`. It takes about half an hour on four cores.
+
+`make integration` runs `bench/integration.sp`, a plain ngspice deck with the PDK's own library
+and the extracted slice and adjuster, for eight conversions at tt, as an integrator would run the
+IP (doc/datasheet.rst, "Simulating JARF in an integration"). `make datasheet RUN_COMMIT=...`
+writes `doc/results.rst` and the plots from a finished sign-off run.
 
 `make plots` draws the PNGs in `doc/plots/` from a finished sign-off run and a model-records run,
 named by `SIGNOFF_RUN` and `RECORDS_RUN` (build/signoff and build/records by default), and reruns
