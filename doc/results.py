@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.common import MeasureError, read_figures  # noqa: E402
+from measure.common import MeasureError  # noqa: E402
+from measure.runs import bench_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 THRESHOLDS = 15
@@ -40,12 +41,10 @@ def offset_and_gain(thresholds_mv):
     return (first + last) / 2, ((last - first) / ideal_span - 1) * 100
 
 
-def thresholds_from(path):
-    figures = read_figures(path)
-    try:
-        return [figures[f"threshold{k}_mv"] for k in range(1, THRESHOLDS + 1)]
-    except KeyError as missing:
-        raise MeasureError(f"{path} printed no {missing}") from None
+def thresholds_from(folder):
+    names = [f"threshold{k}_mv" for k in range(1, THRESHOLDS + 1)]
+    figures = bench_figures(folder, names)
+    return [figures[name] for name in names]
 
 
 def read_values(folder):
@@ -134,7 +133,7 @@ def table(header, rows):
     return lines + [""]
 
 
-def row_table(configs, run_name):
+def row_table(configs):
     out = []
     for config, folder in configs:
         rows = spec_rows(ROOT / "signoff" / f"{config}.toml")
@@ -162,19 +161,8 @@ def row_table(configs, run_name):
     return table(["Row", "Limit", "tt", "ss_cold", "ff_hot", "Source", "Run", "Status"], out)
 
 
-def post_figures(folder, bench, corner):
-    """Figures that a bench printed at one corner: the deck's own log, then its post script's."""
-    run = Path(folder) / "spec" / bench / corner
-    figures = read_figures(run / "run.log")
-    if (run / "post.log").is_file():
-        figures.update(read_figures(run / "post.log"))
-    return figures
-
-
-def need(figures, name, where):
-    if name not in figures:
-        raise MeasureError(f"{where} printed no {name}")
-    return figures[name]
+def run_of(folder, bench, corner):
+    return Path(folder) / "spec" / bench / corner
 
 
 def side_tables(jarf, core, crossings):
@@ -182,46 +170,42 @@ def side_tables(jarf, core, crossings):
              "From the th bench (schematic track-and-hold loaded by the preamp array, extracted adjuster).", ""]
     rows = []
     for corner in CORNERS:
-        figures = post_figures(jarf, "th", corner)
-        rows.append([corner, f"{need(figures, 'aperture_ns', f'th at {corner}') * 1000:.0f}",
-                     f"{need(figures, 'sndr_db', f'th at {corner}'):.1f}",
-                     f"{need(figures, 'front_settle_ns', f'th at {corner}'):.3f}"])
+        figures = bench_figures(run_of(jarf, "th", corner), ["aperture_ns", "sndr_db", "front_settle_ns"])
+        rows.append([corner, f"{figures['aperture_ns'] * 1000:.0f}", f"{figures['sndr_db']:.1f}",
+                     f"{figures['front_settle_ns']:.3f}"])
     lines += table(["Corner", "Aperture delay (ps)", "SNDR at 193.75 MHz (dB)", "Stage 2 settled, from CLK fall (ns)"], rows)
 
     lines += ["Offset and gain error", "---------------------", "",
               "From the nominal clocked thresholds (no mismatch), each resolved to 0.6 mV by the clocked search.",
               "The offset is the mid-point of thresholds 1 and 15, and the gain error compares their span with",
               "the ideal 700 mV. The crossings come from the nominal bench run by ``make crossings-nominal``.", ""]
+    runs = [(corner, run_of(jarf, "nominal", corner)) for corner in CORNERS]
+    runs += [(f"{name} (crossing)", run_of(folder, "nominal", name)) for name, folder in crossings]
     rows = []
-    for corner in CORNERS:
-        thresholds = thresholds_from(Path(jarf) / "spec" / "nominal" / corner / "post.log")
+    for label, run in runs:
+        thresholds = thresholds_from(run)
         offset, gain = offset_and_gain(thresholds)
-        rows.append([corner, f"{thresholds[0]:.1f}", f"{thresholds[-1]:.1f}", f"{offset:+.2f}", f"{gain:+.2f}"])
-    for name, folder in crossings:
-        path = Path(folder) / "spec" / "nominal" / name / "post.log"
-        thresholds = thresholds_from(path)
-        offset, gain = offset_and_gain(thresholds)
-        rows.append([f"{name} (crossing)", f"{thresholds[0]:.1f}", f"{thresholds[-1]:.1f}", f"{offset:+.2f}", f"{gain:+.2f}"])
+        rows.append([label, f"{thresholds[0]:.1f}", f"{thresholds[-1]:.1f}", f"{offset:+.2f}", f"{gain:+.2f}"])
     lines += table(["Corner", "Threshold 1 (mV)", "Threshold 15 (mV)", "Offset (mV)", "Gain error (%)"], rows)
 
     lines += ["Power by block", "--------------", "",
               "From the power bench at tt (whole circuit on transistors, encoder included, full-scale sine).", ""]
-    figures = post_figures(jarf, "power", "tt")
-    rows = [[text, f"{need(figures, f'{name}_mw', 'power at tt'):.2f}"] for name, text in BLOCKS]
-    rows.append(["total", f"{need(figures, 'power_mw', 'power at tt'):.2f}"])
+    figures = bench_figures(run_of(jarf, "power", "tt"), [f"{name}_mw" for name, _ in BLOCKS] + ["power_mw"])
+    rows = [[text, f"{figures[f'{name}_mw']:.2f}"] for name, text in BLOCKS]
+    rows.append(["total", f"{figures['power_mw']:.2f}"])
     lines += table(["Block", "Power (mW)"], rows)
 
     lines += ["Evaluation edge and duty by DUTY code", "-------------------------------------", "",
               "From the duty bench on the extracted adjuster (core configuration), DELAY at the working code.",
               "The edge is the CLKE rise after the CLK fall.", ""]
-    figures = {corner: post_figures(core, "duty", corner) for corner in CORNERS}
+    names = [name for code in range(DUTY_CODES) for name in (f"duty_code{code}_pct", f"eval_delay_code{code}_ns")]
+    figures = {corner: bench_figures(run_of(core, "duty", corner), names) for corner in CORNERS}
     rows = []
     for code in range(DUTY_CODES):
         cells = [str(code)]
         for corner in CORNERS:
-            where = f"duty at {corner}"
-            cells.append(f"{need(figures[corner], f'duty_code{code}_pct', where):.1f}")
-            cells.append(f"{need(figures[corner], f'eval_delay_code{code}_ns', where):.3f}")
+            cells.append(f"{figures[corner][f'duty_code{code}_pct']:.1f}")
+            cells.append(f"{figures[corner][f'eval_delay_code{code}_ns']:.3f}")
         rows.append(cells)
     header = ["DUTY"] + [f"{text} {corner}" for corner in CORNERS for text in ("duty (%)", "edge (ns)")]
     lines += table(header, rows)
@@ -244,7 +228,7 @@ def main():
              "Every row", "---------", "",
              f"All figures come from ``signoff run`` of both configurations on commit {arguments.commit}.",
              "A blank cell is a corner at which the row is not set.", ""]
-    lines += row_table([("jarf", arguments.jarf), ("core", arguments.core)], arguments.commit)
+    lines += row_table([("jarf", arguments.jarf), ("core", arguments.core)])
     lines += side_tables(arguments.jarf, arguments.core,
                          [(name, arguments.crossings) for name in crossing_names])
     Path(arguments.out).write_text("\n".join(lines).rstrip() + "\n")

@@ -1,13 +1,12 @@
 """The encoder's self-checking bench and its reset test, both in Icarus."""
 import argparse
-import bisect
 import math
 import os
 import shutil
 import subprocess
 from pathlib import Path
 
-from measure.codes import LATENCY_EDGES
+from measure.codes import capturing_edges
 from measure.common import MeasureError, emit, main, run_dir
 from model import icarus
 
@@ -152,8 +151,9 @@ def count_failures(ends, captures, accepted):
         raise MeasureError("the DCLK captures are out of time order")
     counts = {"compared": 0, "mismatches": 0, "unknown_bits": 0, "missing": 0}
     for end, codes in zip(ends, accepted):
-        index = bisect.bisect_right(times, end) + LATENCY_EDGES - 1
-        if index >= len(captures):
+        try:
+            index = capturing_edges([end], times)[0]
+        except MeasureError:
             counts["missing"] += 1
             continue
         text = captures[index][1]

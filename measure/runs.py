@@ -37,13 +37,20 @@ def deck_parameter(deck, name):
 
 
 def bench_figures(folder, names):
-    """Named figures from a bench run's logs, post.log winning over run.log."""
+    """Named figures from a bench run's logs, post.log winning over run.log.
+
+    A deck without a post script (power) prints its figures in run.log alone.
+    """
     folder = run_folder(folder)
-    figures = read_figures(folder / "run.log") if (folder / "run.log").is_file() else {}
-    figures.update(read_figures(folder / "post.log"))
+    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise MeasureError(f"{folder} holds neither run.log nor post.log")
+    figures = {}
+    for log in logs:
+        figures.update(read_figures(log))
     missing = [name for name in names if name not in figures]
     if missing:
-        raise MeasureError(f"{folder / 'post.log'} prints no {', '.join(missing)}")
+        raise MeasureError(f"{logs[-1]} prints no {', '.join(missing)}")
     return {name: figures[name] for name in names}
 
 

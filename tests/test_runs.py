@@ -44,6 +44,15 @@ def test_missing_figure_names_the_log(tmp_path):
         bench_figures(tmp_path / "nothing", ["codes_seen"])
 
 
+def test_deck_log_alone_and_post_log_winning(tmp_path):
+    with pytest.raises(MeasureError, match="neither run.log nor post.log"):
+        bench_figures(tmp_path, ["power_mw"])
+    (tmp_path / "run.log").write_text("power_mw = 36.5\nth_mw = 6.1\n")
+    assert bench_figures(tmp_path, ["power_mw"]) == {"power_mw": 36.5}
+    (tmp_path / "post.log").write_text("power_mw = 12.0\n")
+    assert bench_figures(tmp_path, ["power_mw", "th_mw"]) == {"power_mw": 12.0, "th_mw": 6.1}
+
+
 def test_duty_codes_in_order(tmp_path):
     (tmp_path / "post.log").write_text("".join(f"duty_code{code}_pct = {50 + 2 * code}\n"
                                                for code in reversed(range(8))))
