@@ -404,3 +404,87 @@ Figures are from ``signoff sim`` runs unless a row says otherwise.
        ``vote_wrong_neighbour`` (477 failures), ``make integration`` (eight codes equal to their
        input levels at tt), and a fresh clone with an empty HOME. ``encoder_setup`` stays
        pending at -0.032 ns (doc/failures.rst).
+
+The evaluation window as one budget
+-----------------------------------
+
+The window must hold, at every corner, the stage-2 settling after CLK falls, the slice's lock time
+and half a DELAY step, and the hold must still end before the slice's input swings to the next
+sample. The table adds these up from the CI run on d6ef0d6 (extracted slice and adjuster, DELAY 4):
+settling from ``th`` (``front_settle_ns``), lock from ``resolve`` (``lock_ns``), and the DELAY step
+from ``duty`` as the mean step from DELAY 4 to 7 (``eval_delay7_ns`` less ``eval_delay_code0_ns``,
+over three).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling (ns)
+     - Lock (ns)
+     - Half a DELAY step (ns)
+     - Needed (ns)
+     - Hold (ns)
+     - Short by (ns)
+   * - tt
+     - 1.151
+     - 0.243
+     - 0.037
+     - 1.431
+     - 1.250
+     - 0.181
+   * - ss_cold
+     - 1.182
+     - 0.336
+     - 0.049
+     - 1.567
+     - 1.250
+     - 0.317
+   * - ff_hot
+     - 1.110
+     - 0.197
+     - 0.035
+     - 1.342
+     - 1.250
+     - 0.092
+
+Two things make it worse than the table shows. The settling at ss_cold is cut short by the hold
+end itself: the stage-2 outputs are still moving there (0.07 LSB in the last 50 ps), and in short
+th runs with a longer hold the same outputs settle 1.4 to 1.6 ns after CLK falls. And one DELAY
+code must place the edge at every corner, while the edge moves 0.32 ns from ff_hot to ss_cold at
+DELAY 4 (0.39 ns at DELAY 7) and the settling only 0.07 ns. DELAY 7, the latest code, puts the edge
+1.085 ns after CLK falls at ff_hot, still before that corner's settling.
+
+We costed each option against the 3.5 mW of power headroom at tt (36.47 mW against 40) and the
+5 mV threshold sigma (4.2 mV DC, 5.2 mV with the slices' own offset, in the 30 CI samples).
+
+Faster stages, paid for from stage 2
+   The chain recovers from a saturated start with an effective time constant of 0.25 to 0.35 ns
+   (stage 1 alone 171 ps at tt). Closing 0.32 ns at ss_cold needs it about 30% faster, which is
+   stage 1 at about 1.6 times its current, some 7 mW. Stage 2 draws 8.1 mW, so paying from it
+   halves its current. Its gain (3.7 at tt) then falls with its transconductance, or its loads grow
+   to keep the gain and it gets slower, and the stage-2 pair's offset, divided by stage 1's gain of
+   1.7, takes the threshold sigma past 5 mV. Not affordable.
+A slice that locks sooner
+   The lock time is several regeneration time constants (114 ps at ss_cold). Halving it needs
+   about twice the slice current (2.5 to 5 mW) or smaller latch devices, and the slice's own
+   offset is already twice its budget. It leaves the settling at tt and ff_hot as it is.
+A hold longer than CLK's low half
+   Each track-and-hold side gets a NAND of CLK and a copy of CLK whose rising edge a starved stage
+   on VBN delays, so the hold starts with CLK's fall through one gate and ends a set time after
+   CLK rises. It costs about 0.3 mW and no offset, but it takes the time from the track, and the
+   bootstrapped switch conducts only 0.35 to 0.85 ns into the track (ff_hot to ss_cold), where
+   the thick boost device runs on 1.62 V. Short runs of the th deck (12 samples on the extracted
+   core, outside CI) with the hold stretched by 0.45 ns at ss_cold left the follower 8.1 LSB from
+   its held value as CLK fell, against 3.0 LSB with the 1.25 ns hold, and the settling grew to
+   1.58 ns. At tt the longer hold also exposed a 0.1 LSB shift of the stage-2 outputs after the
+   edge, which the slices' kickback causes and the 1.25 ns hold had cut off.
+A swing limit on stage 2
+   A pair of diode-connected nfet_01v8 across each stage-2 output conducts only beyond about
+   0.5 V differential, so the small-signal gain stays (5.18 against 5.13 in the same runs). In the
+   short runs it brought the tt settling with the longer hold from 1.59 to 1.29 ns, but with the
+   1.25 ns hold it moved ff_hot from 1.08 to 1.12 ns and left ss_cold where it was, because the
+   slow part is stage 1's recovery and stage 2's own time constant, not the swing.
+
+Only the longer hold buys time without power or offset, and only if the switch turns on sooner, so
+it is the option taken, with the swing limit beside it. Its attempts are in doc/failures.rst
+("Evaluation window and a longer hold").
