@@ -212,6 +212,34 @@ excursion often comes after the edge. Three attempts, all schematic:
 The window needs faster preamps, which is the open stage1_tau row (167 ps against 100 ps), so
 ``eval_margin`` stays pending.
 
+Evaluation window and a longer hold (open)
+------------------------------------------
+
+The budget in doc/design_review.rst leaves a window of -0.144, -0.268 and -0.057 ns at tt, ss_cold
+and ff_hot (hold less lock less settling, CI on d6ef0d6), and only a longer hold buys time without
+power or offset. Each track-and-hold side got a NAND of CLK and X, a copy of CLK whose rise a
+starved stage on VBN delays, in place of its three clock inverters. Both attempts ran as short th
+decks (12 samples, 41 ns) on the extracted core, outside CI, at DELAY 4.
+
+1. Twenty bias units on the stretch, the boost device XMS doubled to 48 um and the bottom-plate
+   release stack at 8 um. The hold ended 1.755 and 1.643 ns after CLK fell at tt and ff_hot. The
+   settling grew from 1.131 to 1.495 ns at tt and from 1.080 to 1.104 ns at ff_hot, because 0.3 to
+   0.5 ns after the edge the slices' kickback shifts the stage-2 outputs by 0.15 LSB, and they
+   recover over 0.3 ns more. The 1.25 ns hold had ended before that, so the window measure never
+   saw it. At ss_cold the 4 um device that resets the stretch node was too weak at 1.62 V, so X
+   stayed high through the hold and nothing was stretched. The oxide deck at 1.98 V read 1.599 and
+   1.537 V at ss_cold and ff_hot.
+2. A 16 um reset device and a lighter inverter for X. The hold at tt then ended 1.94 to 2.02 ns
+   after CLK fell (twenty and ten bias units), the follower stood 5.6 to 8.6 LSB from its held value
+   as CLK fell, and the settling was 1.59 to 1.64 ns. At ss_cold the hold nodes no longer followed
+   the input, because the switch turns on 0.85 ns into the track there and the stretch left less.
+
+A third attempt was not made. Any hold long enough for the lock time at ss_cold shows the
+kickback settling to the window measure at every corner, and it needs a switch that turns on within
+about 0.3 ns at ss_cold, which the thick boost device cannot do at 1.62 V. The design keeps the
+1.25 ns hold, and ``eval_margin`` and ``resolve_swing_slow`` stay pending with the figures of the
+CI run.
+
 Power read during the bias start-up
 -----------------------------------
 
