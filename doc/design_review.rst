@@ -486,5 +486,7 @@ A swing limit on stage 2
    slow part is stage 1's recovery and stage 2's own time constant, not the swing.
 
 Only the longer hold buys time without power or offset, and only if the switch turns on sooner, so
-it is the option taken, with the swing limit beside it. Its attempts are in doc/failures.rst
-("Evaluation window and a longer hold").
+it is the option taken. Its attempts are in doc/failures.rst ("Evaluation window and a longer
+hold"). Neither was kept: once the hold outlasts the slices' kickback, the window measure sees the
+stage-2 outputs settle 0.5 ns after the edge, and at ss_cold the shortened track no longer lets the
+hold nodes follow the input.
