@@ -159,6 +159,19 @@ def edge_figures(rows, clk_falls, clkd_rises, dclk_rises):
     }
 
 
+def lock_margin(edges_at, hold_ends, lock):
+    """Smallest time from each edge plus the lock time to the end of its hold, the side of the window that the lock closes."""
+    margins = []
+    for edge in edges_at:
+        later = hold_ends[hold_ends > edge]
+        if later.size == 0:
+            raise MeasureError(f"no hold end after the evaluation edge at {edge:.4g} s")
+        margins.append(later[0] - edge - lock)
+    if not margins:
+        raise MeasureError("no evaluation edges to place against the hold")
+    return float(min(margins))
+
+
 def duty_code(table, time, level):
     return sum(int(np.interp(time, table["time"], table[f"v(duty{bit})"]) > level) << bit for bit in range(3))
 
@@ -208,6 +221,7 @@ def measure():
 
     # edges
     clk_falls = edges.crossings(time, table["v(clk)"], level, "fall")
+    clk_rises = edges.crossings(time, table["v(clk)"], level, "rise")
     clkd_rises = edges.crossings(time, table["v(clkd)"], level, "rise")
     dclk_rises = edges.crossings(time, table["v(dclk)"], level, "rise")
     working = edge_figures(rows, clk_falls, clkd_rises, dclk_rises)
@@ -231,7 +245,10 @@ def measure():
     emit("dclk_delay_duty0_ns", code0["dclk_delay"])
     emit("regen_tau_ps", edges.worst(taus, larger_is_worse=True) * 1e12)
     locks = [lock_time(delays[signs == sign], lock_right[signs == sign]) for sign in (True, False)]
-    emit("lock_ns", edges.worst(locks, larger_is_worse=True) * 1e9)
+    lock = edges.worst(locks, larger_is_worse=True)
+    emit("lock_ns", lock * 1e9)
+    # CLK rises as the hold ends
+    emit("lock_margin_ns", lock_margin(rows[:, 0], clk_rises, lock) * 1e9)
 
 
 if __name__ == "__main__":

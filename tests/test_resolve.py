@@ -135,7 +135,21 @@ def test_edges_at_the_working_code_and_at_duty_0(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("lock", [{True: 0.283e-9, False: 0.251e-9}, {True: 0.251e-9, False: 0.283e-9}])
 def test_lock_time_is_the_worse_sign(tmp_path, monkeypatch, capsys, lock):
     write_wave(tmp_path, lock=lock)
-    assert run(monkeypatch, tmp_path, capsys)["lock_ns"] == pytest.approx(0.29, abs=1e-4)
+    found = run(monkeypatch, tmp_path, capsys)
+    assert found["lock_ns"] == pytest.approx(0.29, abs=1e-4)
+    # the hold ends 0.25 ns after the working edge
+    assert found["lock_margin_ns"] == pytest.approx(0.25 - 0.29, abs=1e-3)
+
+
+def test_lock_margin_takes_the_nearest_hold_end():
+    hold_ends = np.array([1.25e-9, 3.75e-9, 6.25e-9])
+    edges_at = np.array([1.0e-9, 3.6e-9])
+    assert resolve.lock_margin(edges_at, hold_ends, 0.1e-9) == pytest.approx(0.05e-9)
+    assert resolve.lock_margin(edges_at[::-1], hold_ends, 0.1e-9) == pytest.approx(0.05e-9)
+    with pytest.raises(MeasureError):
+        resolve.lock_margin(np.array([7e-9]), hold_ends, 0.1e-9)
+    with pytest.raises(MeasureError):
+        resolve.lock_margin(np.array([]), hold_ends, 0.1e-9)
 
 
 def test_inverted_lock_decisions_fail(tmp_path, monkeypatch, capsys):
