@@ -44,6 +44,7 @@ plot-layout: layout
 
 stimulus:
 	$(PYTHON) -m measure.stimulus
+	$(PYTHON) -m measure.lock_sweep
 
 test: $(PACKAGES) encoder
 	$(PYTHON) -m pytest -q tests

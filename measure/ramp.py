@@ -1,9 +1,13 @@
-"""codes_seen and code_reversals from the interleaved ramp, on the worse half."""
+"""codes_seen and code_reversals from the interleaved ramp, on the worse half, and codes against an ideal quantiser."""
 import numpy as np
 
 from measure.codes import captured_codes, read_capture, supply
 from measure.common import MeasureError, emit, main, run_dir
-from measure.stimulus import CONVERSIONS, WARMUP
+from measure.stimulus import CONVERSIONS, WARMUP, ramp_levels
+
+LSB_V = 0.05
+IDEAL_THRESHOLDS_V = (np.arange(1, 16) - 8) * LSB_V
+CLEAR_LSB = 0.25
 
 
 def reversals(codes, rising):
@@ -17,6 +21,32 @@ def halves(codes):
     if len(record) != CONVERSIONS:
         raise MeasureError(f"{len(record)} ramp conversions, expected {CONVERSIONS}")
     return record[0::2], record[1::2]
+
+
+def ideal_codes(levels):
+    """Codes of an ideal 4-bit quantiser: the number of ideal thresholds below each level."""
+    levels = np.asarray(levels, dtype=float)
+    return np.sum(levels[:, None] > IDEAL_THRESHOLDS_V[None, :], axis=1)
+
+
+def code_errors(codes, levels):
+    """Conversions whose code differs from the ideal quantiser's, and how many were judged.
+
+    Only levels more than CLEAR_LSB from every ideal threshold are judged, so a code is never
+    counted wrong for an offset that the linearity rows already allow.
+    """
+    codes = np.asarray(codes, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if codes.shape != levels.shape or codes.ndim != 1:
+        raise MeasureError(f"{codes.size} codes for {levels.size} levels")
+    if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(levels)):
+        raise MeasureError("the codes or levels hold non-finite values")
+    distance = np.min(np.abs(levels[:, None] - IDEAL_THRESHOLDS_V[None, :]), axis=1)
+    clear = distance > CLEAR_LSB * LSB_V
+    if not np.any(clear):
+        raise MeasureError("no level lies clear of the ideal thresholds")
+    wrong = codes[clear] != ideal_codes(levels[clear])
+    return int(np.sum(wrong)), int(np.sum(clear))
 
 
 def figures(codes):
@@ -35,6 +65,11 @@ def measure():
     print("falling codes:", *falling)
     for name, value in figures(codes).items():
         emit(name, value)
+
+    record = slice(WARMUP, WARMUP + CONVERSIONS)
+    errors, judged = code_errors(codes[record], ramp_levels()[record])
+    emit("code_errors", errors)
+    emit("code_levels", judged)
 
 
 if __name__ == "__main__":

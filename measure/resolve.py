@@ -101,6 +101,16 @@ def lock_time(delays, right, step=LOCK_STEP_S):
     return float(delays[last + 1])
 
 
+def sweep_lock(time, sources, outputs, rows, supply):
+    """Lock time of a sweep over several slices, each sign on its own, the worse sign taken."""
+    if len(sources) == 0 or len(sources) != len(outputs):
+        raise MeasureError(f"{len(sources)} swept inputs for {len(outputs)} slice outputs")
+    cases = [swing_cases(time, source, q, rows, supply) for source, q in zip(sources, outputs)]
+    delays, signs, right = (np.concatenate(part) for part in zip(*cases))
+    locks = [lock_time(delays[signs == sign], right[signs == sign]) for sign in (True, False)]
+    return edges.worst(locks, larger_is_worse=True)
+
+
 def regeneration_tau(time, high, low, start, stop, supply):
     """Time constant of the latch difference growing from REGEN_LOW_V to half the supply.
 
@@ -201,11 +211,6 @@ def measure():
     taus = [regeneration_tau(time, table["v(xdut.lp)"], table["v(xdut.ln)"], rise, fall, supply)
             for rise, fall, _ in rows]
 
-    # lock sweep, each sign on its own
-    cases = [swing_cases(time, table[f"v(xl{k}.l)"], table[f"v(xl{k}.q)"], rows, supply)
-             for k in range(1, LOCK_SLICES + 1)]
-    delays, signs, lock_right = (np.concatenate(part) for part in zip(*cases))
-
     # edges
     clk_falls = edges.crossings(time, table["v(clk)"], level, "fall")
     clkd_rises = edges.crossings(time, table["v(clkd)"], level, "rise")
@@ -230,8 +235,12 @@ def measure():
     emit("clkd_delay_duty0_ns", code0["clkd_delay"])
     emit("dclk_delay_duty0_ns", code0["dclk_delay"])
     emit("regen_tau_ps", edges.worst(taus, larger_is_worse=True) * 1e12)
-    locks = [lock_time(delays[signs == sign], lock_right[signs == sign]) for sign in (True, False)]
-    emit("lock_ns", edges.worst(locks, larger_is_worse=True) * 1e9)
+
+    # lock sweep
+    slices = range(1, LOCK_SLICES + 1)
+    lock = sweep_lock(time, [table[f"v(xl{k}.l)"] for k in slices], [table[f"v(xl{k}.q)"] for k in slices],
+                      rows, supply)
+    emit("lock_ns", lock * 1e9)
 
 
 if __name__ == "__main__":

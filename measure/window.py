@@ -38,13 +38,21 @@ def stage_gain(held, thresholds, outputs_at_end, lsb):
     return float(slope)
 
 
-def front_window(time, follower, thresholds, stage2, lsb, falls, evaluation, hold_ends):
-    """Worst error at the edge (LSB), worst settling (s) and the smallest margin (s), over the record.
+def held_inputs(time, follower, falls, hold_ends):
+    """The end of each hold, and the follower difference there."""
+    end = instants_after(hold_ends, falls)
+    return end, np.interp(end, time, follower)
+
+
+def front_window(time, follower, thresholds, stage2, lsb, falls, evaluation, hold_ends, lock):
+    """Worst error at the edge (LSB), worst settling (s), the smallest margin (s) and the narrowest window (s).
 
     follower is the held input as the preamps see it, thresholds are the preamps' tap differences,
     stage2 holds one differential stage-2 output per preamp, and evaluation holds the evaluation
     instant of each held sample. A preamp takes part in a sample
     when its threshold lies within one LSB of the input held at the end of that hold.
+    The window of a sample runs from its settled instant to its hold end less the slice's lock
+    time, and the margin is the edge's distance from the nearer side.
     """
     time = np.asarray(time, dtype=float)
     stage2 = [np.asarray(output, dtype=float) for output in stage2]
@@ -56,16 +64,17 @@ def front_window(time, follower, thresholds, stage2, lsb, falls, evaluation, hol
     evaluation = np.asarray(evaluation, dtype=float)
     if len(evaluation) != len(falls):
         raise MeasureError(f"{len(evaluation)} evaluation instants for {len(falls)} held samples")
-    end = instants_after(hold_ends, falls)
+    if not np.isfinite(lock) or lock < 0:
+        raise MeasureError(f"lock time {lock} s")
+    end, held = held_inputs(time, follower, falls, hold_ends)
     if np.any(evaluation >= end):
         late = int(np.argmax(evaluation >= end))
         raise MeasureError(f"the evaluation edge of the sample held at {falls[late] * 1e9:.3f} ns "
                            "comes after its hold ends")
-    held = np.interp(end, time, follower)
     outputs_at_end = [np.interp(end, time, output) for output in stage2]
     gain = stage_gain(held, thresholds, outputs_at_end, lsb)
 
-    worst_error, worst_settle, margin, pairs = 0.0, 0.0, np.inf, 0
+    worst_error, worst_settle, margin, width, pairs = 0.0, 0.0, np.inf, np.inf, 0
     for sample, fall in enumerate(falls):
         window = (time >= fall) & (time <= end[sample])
         settle = 0.0
@@ -80,7 +89,9 @@ def front_window(time, follower, thresholds, stage2, lsb, falls, evaluation, hol
             if outside.size:
                 settle = max(settle, time[window][outside[-1]] - fall)
         worst_settle = max(worst_settle, settle)
-        margin = min(margin, evaluation[sample] - fall - settle, end[sample] - evaluation[sample])
+        closes = end[sample] - lock
+        margin = min(margin, evaluation[sample] - fall - settle, closes - evaluation[sample])
+        width = min(width, closes - fall - settle)
     if pairs == 0:
         raise MeasureError("no held sample lies within one LSB of a threshold")
-    return worst_error, worst_settle, float(margin)
+    return worst_error, worst_settle, float(margin), float(width)

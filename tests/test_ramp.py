@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.ramp import figures, reversals
+from measure.ramp import code_errors, figures, ideal_codes, reversals
 from measure.stimulus import CONVERSIONS, WARMUP, ramp_levels
 
 
@@ -54,3 +54,39 @@ def test_worse_half_is_reported(half):
 def test_short_record_fails():
     with pytest.raises(MeasureError):
         figures(ideal_record()[:50])
+
+
+def test_code_errors_of_an_ideal_record():
+    levels = np.array(ramp_levels()[WARMUP:])
+    # the levels 20 mV from the nearest threshold, and the two ends
+    assert code_errors(ideal_record()[WARMUP:], levels) == (0, 34)
+
+
+def test_code_errors_count_clear_levels_only():
+    levels = np.array(ramp_levels()[WARMUP:])
+    codes = ideal_record()[WARMUP:].copy()
+    # -0.36 V lies 10 mV from a threshold, and -0.38 V and +0.4 V lie clear of them
+    near, clear_low, clear_high = (int(np.argmin(np.abs(levels - value))) for value in (-0.36, -0.38, 0.4))
+    codes[near] += 1
+    assert code_errors(codes, levels) == (0, 34)
+    codes[clear_low] += 1
+    codes[clear_high] -= 1
+    assert code_errors(codes, levels) == (2, 34)
+
+
+def test_ideal_codes_at_known_levels():
+    assert ideal_codes([-0.4, -0.34, -0.02, 0.02, 0.37, 0.4]).tolist() == [0, 1, 7, 8, 15, 15]
+    # codes counted from the top instead are wrong wherever the input is clear
+    levels = np.array(ramp_levels()[WARMUP:])
+    errors, judged = code_errors(15 - ideal_record()[WARMUP:], levels)
+    assert errors == judged
+
+
+def test_garbled_codes_fail():
+    levels = np.array(ramp_levels()[WARMUP:])
+    with pytest.raises(MeasureError, match="codes for"):
+        code_errors(ideal_record()[WARMUP:-1], levels)
+    with pytest.raises(MeasureError, match="non-finite"):
+        code_errors(np.full(levels.size, np.nan), levels)
+    with pytest.raises(MeasureError, match="clear"):
+        code_errors([8, 9], [0.0, 0.05])

@@ -59,12 +59,48 @@ def test_missing_waveform_fails(tmp_path, monkeypatch):
         th.measure()
 
 
+def write_columns(folder, names):
+    rows = "\n".join(" ".join("0" for _ in names) for _ in range(3))
+    (folder / "th_tran.txt").write_text(" ".join(names) + "\n" + rows + "\n")
+
+
+BASE_COLUMNS = ["time", "v(vop)", "v(von)", "v(vip)", "v(vin)", "v(clk)", "v(r0)", "v(r16)", "v(vddth)"]
+
+
 def test_missing_noise_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    names = ["time", "v(vop)", "v(von)", "v(vip)", "v(vin)", "v(clk)", "v(r0)", "v(r16)", "v(vddth)"]
-    names += th.WINDOW_COLUMNS
-    rows = "\n".join(" ".join("0" for _ in names) for _ in range(3))
-    (tmp_path / "th_tran.txt").write_text(" ".join(names) + "\n" + rows + "\n")
+    write_columns(tmp_path, BASE_COLUMNS + th.WINDOW_COLUMNS + th.DECISION_COLUMNS + th.LOCK_COLUMNS)
     (tmp_path / "run.log").write_text("no noise here\n")
     with pytest.raises(MeasureError, match="onoise_total"):
         th.measure()
+
+
+@pytest.mark.parametrize("missing", ["v(qb15)", "v(clkd)", "v(xl3.q)", "v(lock1)"])
+def test_missing_decision_and_lock_columns_fail(tmp_path, monkeypatch, missing):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = BASE_COLUMNS + th.WINDOW_COLUMNS + th.DECISION_COLUMNS + th.LOCK_COLUMNS
+    write_columns(tmp_path, [name for name in names if name != missing])
+    (tmp_path / "run.log").write_text("onoise_total = 2e-4\n")
+    with pytest.raises(MeasureError, match="no column"):
+        th.measure()
+
+
+def test_holds_end_as_clk_rises():
+    time = np.arange(0, 20e-9, 1e-12)
+    table = {"time": time, th.HOLD_END_COLUMN: clock(time)}
+    ends = th.hold_ends(table, 1.8)
+    # CLK falls at 1.2 ns and rises a half period later
+    assert ends[:3] == pytest.approx(1.2e-9 + PERIOD / 2 + PERIOD * np.arange(3), abs=2e-12)
+
+
+def test_slice_decisions_read_each_preamp():
+    time = np.arange(0, 10e-9, 1e-11)
+    table = {"time": time}
+    for k in th.PREAMPS:
+        high = k % 2 == 1
+        table[f"v(q{k})"] = np.full_like(time, 1.8 if high else 0.0)
+        table[f"v(qb{k})"] = np.full_like(time, 0.0 if high else 1.8)
+    table["v(qb7)"] = np.full_like(time, 1.8)
+    states = th.slice_decisions(table, np.array([2e-9, 5e-9]), 1.8)
+    assert states.shape == (15, 2)
+    assert states[:, 0].tolist() == [1, 0, 1, 0, 1, 0, -1, 0, 1, 0, 1, 0, 1, 0, 1]
