@@ -66,7 +66,7 @@ CDCLK dclk 0 50f
 * Lock sweep on three more slices clocked by CLKE. Each input holds +10 mV or -10 mV through
 * 2.5 kOhm at 0.4 V common mode, the sign alternating every cycle so that a latch which never
 * decides reads as wrong, and swings to the opposite full scale (150 mV) a set delay after its
-* evaluation edge. Each sign is swept from 0 to 0.909 ns in 9 ps steps over the 68 cycles. The
+* evaluation edge. Each sign is swept from 0 to 0.707 ns in 7 ps steps over the 68 cycles. The
 * swing times are placed from first_edge, the first CLKE rise, which a short first run finds.
 .param first_edge=2.2n
 .include bench/th_lock.sp

@@ -9,9 +9,10 @@ EDGE_PS = 50
 CLK_FIRST_FALL_NS = 1.2
 PERIOD_NS = 2.5
 
-# The evaluation edge moves by up to about 0.7 ps from one cycle to the next, and lock_time
-# refuses a step over 10.5 ps at the lock. Steps of 9 ps keep every step across cycles inside that.
-STEP_PS = 9
+# The evaluation edge moves by up to 2 ps from one cycle to the next, with the samples that the
+# converter's slices take, and lock_time refuses a step over 10.5 ps at the lock. Steps of 7 ps
+# keep every step across cycles inside that and still reach 0.707 ns.
+STEP_PS = 7
 
 
 def positive(cycle, slot):

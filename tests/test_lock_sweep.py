@@ -51,7 +51,7 @@ def test_committed_input_is_current():
 
 def sweep(lock, drift=0.3e-12, undecided=None):
     """CLKE, the swept inputs and Q of a slice whose decision survives swings from lock[sign] on."""
-    time = np.arange(0, 173e-9, 2e-12)
+    time = np.arange(0, 173e-9, 1e-12)
     rises = FIRST_EDGE + PERIOD * np.arange(lock_sweep.CYCLES + 1)
     rises += drift * np.sin(np.arange(rises.size))
     clke = np.zeros_like(time)
@@ -74,14 +74,15 @@ def sweep(lock, drift=0.3e-12, undecided=None):
     return time, clke, sources, outputs
 
 
-@pytest.mark.parametrize("lock", [{True: 0.238e-9, False: 0.197e-9}, {True: 0.197e-9, False: 0.238e-9}])
-@pytest.mark.parametrize("drift", [0.0, 0.7e-12])
+@pytest.mark.parametrize("lock", [{True: 0.2e-9, False: 0.175e-9}, {True: 0.175e-9, False: 0.2e-9}])
+@pytest.mark.parametrize("drift", [0.0, 2e-12])
 def test_lock_of_the_worse_sign(lock, drift):
     time, clke, sources, outputs = sweep(lock, drift)
     rows = th.lock_rows(time, clke, SUPPLY, 1.2e-9)
     found = sweep_lock(time, sources, outputs, rows, SUPPLY)
-    # the first swept delay at or above 0.238 ns is 27 steps of 9 ps, moved by the edge's drift
-    assert found == pytest.approx(0.243e-9, abs=drift + 0.1e-12)
+    # the first swept delay at or above 0.2 ns is 29 steps of 7 ps, moved by the edge's drift
+    # and by the 1 ps grid of CLKE
+    assert found == pytest.approx(0.203e-9, abs=drift + 1e-12)
 
 
 def test_undecided_slice_fails():
