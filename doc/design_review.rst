@@ -303,7 +303,7 @@ Review of the drawn core
 ------------------------
 
 The drawn core's figures were read against the plan once more, and DR16 to DR20 are the faults
-found there. RV10 to RV12 are the repairs that followed, each with the run that covers it.
+found there. RV10 to RV12 and RV14 are the repairs that followed, each with the run that covers it.
 Figures are from ``signoff sim`` runs unless a row says otherwise.
 
 .. list-table::
@@ -332,7 +332,8 @@ Figures are from ``signoff sim`` runs unless a row says otherwise.
      - Each row is split by corner into a row at the corners where it is met, which gates, and a
        row at the others, which stays in ``signoff/pending``: ``eval_margin_slow`` (ss_cold) and
        ``eval_margin_typical_fast`` (pending), ``resolve_swing_typical_fast`` and
-       ``resolve_swing_slow`` (pending). The lock-aware window is open with DR16.
+       ``resolve_swing_slow`` (pending). The window now closes at the hold end less the lock
+       time that ``th`` measures in its own run (RV14).
      - ``th`` and ``resolve`` at every corner, under the split rows.
    * - DR18
      - misleads the model
@@ -350,8 +351,8 @@ Figures are from ``signoff sim`` runs unless a row says otherwise.
      - hides faults
      - The ramp's levels settle before the hold, and the sine is counted at tt only, so no row
        sees a decision lost to an unsettled front end at ss_cold or ff_hot.
-     - Open. Decision counts in the th deck come with the repair of the evaluation window.
-     - none yet
+     - See RV14.
+     - ``th`` and ``ramp`` at every corner, own rows ``decision_errors`` and ``code_errors``.
    * - DR20
      - costs CI time
      - CI took 71 minutes and 412 CPU minutes on 8 cores (commit 1258223). The oxide row alone
@@ -404,3 +405,22 @@ Figures are from ``signoff sim`` runs unless a row says otherwise.
        ``vote_wrong_neighbour`` (477 failures), ``make integration`` (eight codes equal to their
        input levels at tt), and a fresh clone with an empty HOME. ``encoder_setup`` stays
        pending at -0.032 ns (doc/failures.rst).
+   * - RV14
+     - hides faults
+     - Covers DR17 and DR19. No row counted the slices' decisions at ss_cold and ff_hot, where the
+       front end is least settled at the edge, and ``eval_margin`` closed the window at the hold
+       end, since the th deck had no lock time of its own.
+     - The th deck saves every slice's Q and QB and reads each decision as CLKD starts to rise
+       after the evaluation phase. ``decision_errors`` counts those that disagree with the input
+       held at the hold end, for preamps whose threshold lies more than 0.25 LSB from it, and a
+       latch off its rails counts as wrong. Three more slices on CLKE sweep the swing delay from 0
+       to 0.707 ns in 7 ps steps over the record's 68 cycles, so th prints its own ``lock_ns``, and
+       ``eval_margin_ns`` and ``window_ns`` close at the hold end less that lock time. The run ends
+       at 173 ns, since the overrange segment left with the oxide row. The ramp prints
+       ``code_errors`` against an ideal quantiser for its 34 levels clear of every threshold. Own
+       rows ``decision_errors`` and ``code_errors``, at most 1 at every corner.
+     - ``th`` at tt, ss_cold and ff_hot on commit 426461c: ``decision_errors`` 0, 0 and 0 (of 936,
+       936 and 934), ``lock_ns`` 0.246, 0.362 and 0.198 ns, ``eval_margin_ns`` -0.177, -0.324 and
+       -0.230 ns, ``window_ns`` -0.155, -0.292 and -0.066 ns. ``eval_margin_slow`` now misses at
+       ss_cold, as DR16 predicts. The ramp waveforms of the last CI run give ``code_errors`` 0 at
+       every corner. The three slices move the edge 8 to 14 ps later.

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.window import front_window, instants_after
+from measure.window import front_window, held_inputs, instants_after
 
 PERIOD = 2.5e-9
 LSB = 0.05
@@ -123,3 +123,14 @@ def test_missing_outputs_and_samples_fail():
     far = [threshold + 1.0 for threshold in THRESHOLDS]
     with pytest.raises(MeasureError, match="too few"):
         front_window(time, follower, far, stage2, LSB, falls, evaluations, ends, 0.0)
+
+
+def test_held_inputs_at_the_next_hold_end():
+    time = np.arange(0, 10e-9, 1e-12)
+    follower = time * 1e9
+    falls = np.array([1.0, 3.5, 6.0]) * 1e-9
+    ends, held = held_inputs(time, follower, falls, falls + 1.25e-9)
+    assert ends == pytest.approx(falls + 1.25e-9)
+    assert held == pytest.approx([2.25, 4.75, 7.25], abs=1e-6)
+    with pytest.raises(MeasureError, match="no edge"):
+        held_inputs(time, follower, falls, falls[:2] + 1.25e-9)

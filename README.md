@@ -123,6 +123,56 @@ the hold nodes 50 ps before CLK falls, not in the middle of the track: the switc
 0.35 to 0.85 ns into the 1.25 ns track (ff_hot to ss_cold), and at mid-track the hold nodes are
 still leaving the previous sample behind.
 
+### Decisions and the evaluation window
+
+The th deck reads the decision of each of the 15 slices from Q and QB as CLKD starts to rise after
+the evaluation phase, which is where the encoder takes it, and compares it with the follower
+difference held at the end of that hold. Q is high when the held input lies above the preamp's
+threshold (tap k less tap 16 - k), because the path from VFP to Q passes six inverting stages (both
+preamp stages, the slice's input pair, the latch release, the buffer and the NOR).
+`tests/test_decisions.py` traces that path through the netlists. `decision_errors` counts the decisions
+that disagree, over the preamps whose threshold lies more than 0.25 LSB from the held input, and a
+latch whose outputs are not within 10% of opposite rails at that instant counts as wrong.
+
+The same run measures the slice's lock time, because benches share no results. Three more slices on
+CLKE hold +10 mV or -10 mV through 2.5 kOhm at 0.4 V common mode, the sign alternating every cycle,
+and swing to the opposite full scale of 150 mV a set delay after their edge. Over the record's 68
+cycles each sign is swept from 0 to 0.707 ns in 7 ps steps (`bench/th_lock.sp`, written by
+`measure/lock_sweep.py`), and `measure/resolve.py` finds the lock time as it does for resolve. The
+steps are finer than resolve's 10 ps because the evaluation edge moves by up to 2 ps from one cycle
+to the next with the samples the converter's slices take, and the lock search refuses a step over
+10.5 ps at the lock. Two slices give only 68 delays of each sign, too few for 0 to 0.7 ns even in
+10 ps steps, so three is the fewest the record allows. They load CLKE beyond the converter's 15
+slices and move the evaluation edge 9.3 ps later at tt (0.984 against 0.975 ns), 13.6 ps at ss_cold
+and 8.1 ps at ff_hot.
+
+`eval_margin_ns` is the smaller of the edge's distance after the settled instant and its distance
+before the hold end less the lock time, and `window_ns` is the narrowest width from the settled
+instant to the hold end less the lock, both over the record. The hold end is the CLK rise, read
+through `hold_ends` in `measure/th.py`. The run now ends at 173 ns, once the record's last decision
+is read, since the overrange segment moved to the oxide deck. `signoff sim` on commit 426461c gave:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Decisions that disagree with the held input (`decision_errors`) | 0 of 936 | 0 of 936 | 0 of 934 |
+| Slice lock time after its edge (`lock_ns`) | 0.246 ns | 0.362 ns | 0.198 ns |
+| Evaluation edge after CLK falls (`eval_delay_ns`) | 0.984 ns | 1.213 ns | 0.890 ns |
+| Stage-2 outputs within 0.1 LSB after CLK falls (`front_settle_ns`) | 1.161 ns | 1.182 ns | 1.120 ns |
+| Edge inside the window, closing at the hold end less the lock (`eval_margin_ns`) | -0.177 ns | -0.324 ns | -0.230 ns |
+| Window width (`window_ns`) | -0.155 ns | -0.292 ns | -0.066 ns |
+| CPU time of the run, one thread | 465 s | 650 s | 473 s |
+
+At ss_cold the margin was +0.017 ns while the window closed at the hold end, and is now set by the
+lock time, so the edge sits 0.32 ns too late there. The lock time at ss_cold is not sharp: a swing
+355 ps after the edge left one slice's Q at 1.43 V (88% of the supply) as CLKE fell, which the 90%
+rail rule counts as lost, and an earlier run in 9 ps steps read 0.341 ns. The slowest decisions of
+the record at ss_cold, for preamps about 0.2 LSB from the held input, settle 1.28 ns after their
+edge (1.77 ns in that earlier run), and CLKD reads them 1.92 ns after it.
+
+The ramp prints `code_errors`, the conversions whose code differs from an ideal quantiser's, for the
+34 of its 80 levels that lie more than 0.25 LSB (12.5 mV) from every ideal threshold. On the ramp
+waveforms of the last CI run it reads 0 at tt, ss_cold and ff_hot.
+
 ### Runs outside CI
 
 `make yield300` on commit c6fbc57 (300 mismatch samples of the thresholds bench at tt and 1.62 V,
