@@ -67,7 +67,8 @@ CDCLK dclk 0 50f
 * 2.5 kOhm at 0.4 V common mode, the sign alternating every cycle so that a latch which never
 * decides reads as wrong, and swings to the opposite full scale (150 mV) a set delay after its
 * evaluation edge. Each sign is swept from 0 to 0.707 ns in 7 ps steps over the 68 cycles. The
-* swing times are placed from first_edge, the first CLKE rise, which a short first run finds.
+* swing times are placed from first_edge, the first CLKE rise, which a short first run finds. An
+* edge more than 1.7 ns after CLK falls would put the PWL times out of order and stop the run.
 .param first_edge=2.2n
 .include bench/th_lock.sp
 .subckt lock_load L CLKE VBP VDD VSS
