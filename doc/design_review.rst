@@ -303,7 +303,7 @@ Review of the drawn core
 ------------------------
 
 The drawn core's figures were read against the plan once more, and DR16 to DR20 are the faults
-found there. RV10 to RV12 and RV14 are the repairs that followed, each with the run that covers it.
+found there. RV10 to RV14 are the repairs that followed, each with the run that covers it.
 Figures are from ``signoff sim`` runs unless a row says otherwise.
 
 .. list-table::
@@ -321,20 +321,24 @@ Figures are from ``signoff sim`` runs unless a row says otherwise.
        CLK falls), the slice's lock time and half a DELAY step inside the 1.25 ns hold. The lock
        time is now measured: 0.243, 0.336 and 0.197 ns at tt, ss_cold and ff_hot (``resolve``),
        so the budget at ss_cold is 1.182 + 0.336 + 0.06 = 1.58 ns.
-     - Open. The budget and its options come with the repair of the evaluation window.
-     - ``th`` and ``resolve`` at every corner; ``eval_margin_typical_fast`` and
-       ``resolve_swing_slow`` in signoff/pending.
+     - Open (RV13). The budget, each option's cost and the attempts at a longer hold are below,
+       under "The evaluation window as one budget".
+     - ``th`` and ``resolve`` at every corner; ``eval_margin`` and ``resolve_swing_slow`` in
+       signoff/pending.
    * - DR17
      - hides faults
      - A pending row covers all its corners. ``eval_margin`` is met at ss_cold (+0.017 ns) and
        ``resolve_swing`` at tt and ff_hot, but a change that broke them there would not fail CI.
        The window also closes at the hold end, not at the hold end less the lock time.
      - Each row is split by corner into a row at the corners where it is met, which gates, and a
-       row at the others, which stays in ``signoff/pending``: ``eval_margin_slow`` (ss_cold) and
-       ``eval_margin_typical_fast`` (pending), ``resolve_swing_typical_fast`` and
+       row at the others, which stays in ``signoff/pending``: ``resolve_swing_typical_fast`` and
        ``resolve_swing_slow`` (pending). The window now closes at the hold end less the lock
-       time that ``th`` measures in its own run (RV14).
-     - ``th`` and ``resolve`` at every corner, under the split rows.
+       time that ``th`` measures in its own run (RV14), and ``resolve`` prints
+       ``lock_margin_ns``, the time from edge plus lock to the hold end. With that close,
+       ``eval_margin`` is missed at ss_cold as well (-0.324 ns against +0.017 ns before), so its two
+       split rows are one row again, pending at every corner.
+     - ``th`` and ``resolve`` at every corner, under the rows ``eval_margin``,
+       ``resolve_swing_typical_fast`` and ``resolve_swing_slow``.
    * - DR18
      - misleads the model
      - Preamp stages with a gain and a time constant alone cannot slew, the lock time was only
@@ -405,6 +409,17 @@ Figures are from ``signoff sim`` runs unless a row says otherwise.
        ``vote_wrong_neighbour`` (477 failures), ``make integration`` (eight codes equal to their
        input levels at tt), and a fresh clone with an empty HOME. ``encoder_setup`` stays
        pending at -0.032 ns (doc/failures.rst).
+   * - RV13
+     - blocks a row
+     - Covers DR16. The hold less the lock time less the stage-2 settling is negative at every
+       corner (-0.144, -0.268 and -0.057 ns at tt, ss_cold and ff_hot), and one DELAY code must
+       place the edge at all three.
+     - The budget and each option's cost are below. The longer hold, the one option inside the
+       power and offset budget, was tried twice and not kept (doc/failures.rst, "Evaluation window
+       and a longer hold"), so the design keeps its 1.25 ns hold. The decisions themselves are
+       right at every corner (RV14).
+     - ``th`` and ``resolve`` at every corner; ``eval_margin`` and ``resolve_swing_slow`` stay
+       pending with their figures.
    * - RV14
      - hides faults
      - Covers DR17 and DR19. No row counted the slices' decisions at ss_cold and ff_hot, where the
