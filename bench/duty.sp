@@ -56,6 +56,9 @@ XS13 clke sp sn vbp vdds 0 duty_load
 XS14 clke sn sp vbp vdds 0 duty_load
 XS15 clke sp sn vbp vdds 0 duty_load
 
+* CLKE wire along the slice row, jarf_core's estimate
+CWCLKE clke 0 40f
+
 * encoder clock pins, 30 dfrtp_1 at about 2 fF, plus 40 fF of wire
 CCLKD clkd 0 100f
 CDCLK dclk 0 50f

@@ -101,6 +101,9 @@ XL11 clke vbp vdds 0 lock_load slot=10
 XL12 clke vbp vdds 0 lock_load slot=11
 XL13 clke vbp vdds 0 lock_load slot=12
 
+* CLKE wire along the slice row, jarf_core's estimate
+CWCLKE clke 0 40f
+
 * encoder clock pins and wire, DCLK pad load
 CCLKD clkd 0 100f
 CDCLK dclk 0 50f

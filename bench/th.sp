@@ -59,6 +59,9 @@ VDELAY1 delay1 0 {delay_b1*vdd}
 VDELAY2 delay2 0 {delay_b2*vdd}
 XADJ clk duty0 duty1 duty2 delay0 delay1 delay2 clke clkd dclk vbn vbp vdd 0 adjuster
 
+* CLKE wire along the slice row, jarf_core's estimate
+CWCLKE clke 0 40f
+
 * encoder clock pins and wire, DCLK pad load
 CCLKD clkd 0 100f
 CDCLK dclk 0 50f
