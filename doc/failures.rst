@@ -516,6 +516,35 @@ The same duty runs showed that DUTY 4 (56.83% at tt), not DUTY 3 (54.85%), is th
 56%, and it already was in the CI run on a347b98 (56.70% against 54.74%): bench/codes.sp still
 named DUTY 3 from the first cut, where DUTY 3 gave 55.2%. The working code is now DUTY 4.
 
+Code-0 duty with CLKE's wire load
+---------------------------------
+
+The duty deck loaded CLKE with the 15 slices alone and left out the 40 fF wire estimate that
+jarf_core puts on it, and so did resolve and th. With the wire, the extracted adjuster gave a
+code-0 duty of 52.22% at slow, 1.62 V and 85 C with the passives high, and 51.90% and 51.63% at
+typical and fast at the same supply and temperature. CLKE falls through the NAND's series
+pull-down, then two 6 um devices, and under the wire that edge took 245 ps from 80% to 20% there,
+against 160 ps for the rise through the 14 um pull-up, so the high phase grew. The corners
+themselves gave 49.9 to 50.5%, and the duty rows were judged only there. All three decks now
+carry the wire, and the own row ``duty_lowest_low_supply_hot`` in signoff/core.toml holds the
+code-0 duty at 1.62 V and 85 C at every process corner.
+
+Two attempts, each on the redrawn and extracted adjuster with the duty deck at the three corners
+and at 1.62 V and 85 C (``signoff sim``, outside CI):
+
+- Pull-down at 8 um a device, with chain B's fixed unit put back so that both chains carry one.
+  The code-0 duty was 50.86 to 50.95% at 1.62 V and 85 C and 49.62 to 50.70% at the corners, and
+  the first DUTY step grew to 1.2 to 1.9%. But B's unit moved every code up, and DUTY 3 became
+  the code nearest 56% at tt (56.13% against 58.15% for DUTY 4). Left out.
+- Pull-down at 8 um a device alone, kept. The fall at slow, 1.62 V, 85 C now takes 183 ps. The
+  code-0 duty is 50.20, 50.34 and 50.19% at 1.62 V and 85 C (tt, ss, ff process), and 49.20,
+  48.93 and 48.77% at tt, ss_cold and ff_hot. DUTY 4 gives 56.01% at tt and DUTY 3 54.03%. The
+  larger gate on AN moves the evaluation edge 8 to 12 ps later. Against the same decks with the
+  wire and the 6 um pull-down, th's ``eval_margin_ns`` moved from -0.172, -0.360 and -0.240 ns to
+  -0.173, -0.386 and -0.242 ns at tt, ss_cold and ff_hot (th's own lock time at ss_cold read
+  14 ps longer, two steps of its sweep), and resolve's ``lock_margin_ns`` at ss_cold from -0.311
+  to -0.323 ns.
+
 Nominal DNL at fast, 1.98 V and 85 C with the passives high (open)
 -------------------------------------------------------------------
 

@@ -41,10 +41,9 @@ XL22D D2 DELAY2 VSS adjuster_unit
 * chain A, sets the CLKE rising edge
 * The two chains are one cell with their own starving counts. B rises with twice its falling
 * current, so at DUTY 7 and ss_cold B still gets within 70 mV of VDD before it falls. A falls with
-* three times its rising current. At twice, with its fixed unit, A's fall still set part of the
-* code-0 edge at slow, 85 C and 1.62 V with the passives high: the code-0 duty was 52.17% there
-* on the extracted adjuster, and is 51.71% at three times. Each chain's timed edge runs on 1 mA.
-XSA D2 A VBNL VBPL VDD VSS adjuster_starve mn=60 mp=20 ms=4 wp=4 $ 3 mA fall, code-0 duty below 52%
+* three times its rising current, which keeps its fall off the CLKE falling edge at the lowest
+* DUTY codes. Each chain's timed edge runs on 1 mA.
+XSA D2 A VBNL VBPL VDD VSS adjuster_starve mn=60 mp=20 ms=4 wp=4 $ 3 mA fall
 
 * Fixed units keep the code-0 edge on the current-limited ramp. With no fixed load the chain
 * node followed the switch turn-on and the first DUTY steps came out at a third of the rest.
@@ -78,11 +77,13 @@ XRB B BN VDD VSS adjuster_restore
 
 * OR of both chains, a NAND of the restored copies, driving CLKE
 * BN's pull-up is only a holder for CLKE between A's fall and B's, so B's rise stays off the
-* CLKE rising edge. The narrow series pull-down fights AN's fall less, which speeds that edge.
+* CLKE rising edge. The series pull-down drives CLKE's fall into the 15 slices and the CLKE wire.
+* It slows most at slow, 1.62 V and 85 C, where every picosecond lengthens the high phase, so it
+* is 8 um a device. At 6 um the code-0 duty passed 52% there.
 XGP1 CLKE AN VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=1.16 ps=15.16 $ 15 slices and CLKD's stage
 XGP2 CLKE BN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holder only
-XGN1 CLKE BN GM VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ends the evaluation phase
-XGN2 GM AN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XGN1 CLKE BN GM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ends the evaluation phase
+XGN2 GM AN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * CLKD, CLKE inverted and delayed into the reset phase
 * The delay is cut to about 0.3 ns at ff_hot and 0.5 ns at ss_cold, which leaves 0.3 ns or more on
