@@ -525,3 +525,27 @@ it is the option taken. Its attempts are in doc/failures.rst ("Evaluation window
 hold"). Neither was kept: once the hold outlasts the slices' kickback, the window measure sees the
 stage-2 outputs settle 0.5 ns after the edge, and at ss_cold the shortened track no longer lets the
 hold nodes follow the input.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 40 40 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV15
+     - blocks a row
+     - The duty deck lacked CLKE's 40 fF wire, hiding a code-0 duty of 52.22% at slow, 1.62 V, 85 C.
+     - Wire in duty, resolve and th. NAND pull-down 8 um a device (doc/failures.rst).
+     - Own row ``duty_lowest_low_supply_hot``.
+   * - RV16
+     - misleads
+     - The README's 60 ns bias settling held only with supply and IBIAS already up, and the aperture
+       delay read as from the input pins.
+     - Both statements narrowed, the delay referred to the 50 Ohm source.
+     - none needed

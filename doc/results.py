@@ -173,7 +173,9 @@ def side_tables(jarf, core, crossings):
         figures = bench_figures(run_of(jarf, "th", corner), ["aperture_ns", "sndr_db", "front_settle_ns"])
         rows.append([corner, f"{figures['aperture_ns'] * 1000:.0f}", f"{figures['sndr_db']:.1f}",
                      f"{figures['front_settle_ns']:.3f}"])
-    lines += table(["Corner", "Aperture delay (ps)", "SNDR at 193.75 MHz (dB)", "Stage 2 settled, from CLK fall (ns)"], rows)
+    aperture = ("Aperture delay (ps), from the CLK pin's fall to the instant of the 50 Ohm source voltage that is held. "
+                "The VIP and VIN pins lag that source, so the delay from the pins is longer")
+    lines += table(["Corner", aperture, "SNDR at 193.75 MHz (dB)", "Stage 2 settled, from CLK fall (ns)"], rows)
 
     lines += ["Offset and gain error", "---------------------", "",
               "From the nominal clocked thresholds (no mismatch), each resolved to 0.6 mV by the clocked search.",

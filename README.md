@@ -68,7 +68,7 @@ A few more figures from the same run:
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Evaluation edge after CLK falls (th) | 0.975 ns | 1.200 ns | 0.882 ns |
-| Sampling instant after CLK falls, follower outputs (th) | 0.141 ns | 0.221 ns | 0.114 ns |
+| Aperture delay, from the CLK pin's fall to the instant of the 50 Ohm source voltage that is held, follower outputs (th). The VIP and VIN pins lag that source, so the delay from the pins is longer | 0.141 ns | 0.221 ns | 0.114 ns |
 | Stage-2 outputs within 0.1 LSB after CLK falls (th) | 1.151 ns | 1.182 ns | 1.110 ns |
 | Worst stage-2 error at the edge, input-referred (th) | 0.57 LSB | 0.08 LSB | 0.82 LSB |
 | Slice lock time after its edge (resolve) | 0.243 ns | 0.336 ns | 0.197 ns |
@@ -110,7 +110,7 @@ own supply (`signoff sim` with `--at` on commit 3fe8cdb, which added the deck):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Sampling instant after CLK falls (`aperture_ns`) | 0.144 ns | 0.226 ns | 0.116 ns |
+| Aperture delay, from the CLK pin's fall to the instant of the 50 Ohm source voltage that is held (`aperture_ns`). The VIP and VIN pins lag that source, so the delay from the pins is longer | 0.144 ns | 0.226 ns | 0.116 ns |
 | Gain, held value over input (`th_gain`) | 0.995 | 0.998 | 0.997 |
 | Third-order term over gain (`th_a3_per_v2`) | 0.039 /V2 | 0.053 /V2 | 0.059 /V2 |
 | Tracking time constant (`track_tau_ps`) | 86 ps | 109 ps | 76 ps |
@@ -118,7 +118,7 @@ own supply (`signoff sim` with `--at` on commit 3fe8cdb, which added the deck):
 | Largest thin-oxide voltage at this supply | 1.663 V | 1.697 V | 1.695 V |
 
 The held value at the end of each hold is fitted as a sine at the CLK falling edges, so it follows
-the input at the fall plus `aperture_ns`. The tracking time constant comes from the phase lag of
+the source voltage behind the 50 Ohm at the fall plus `aperture_ns`. The tracking time constant comes from the phase lag of
 the hold nodes 50 ps before CLK falls, not in the middle of the track: the switch turns on only
 0.35 to 0.85 ns into the 1.25 ns track (ff_hot to ss_cold), and at mid-track the hold nodes are
 still leaving the previous sample behind.
@@ -245,8 +245,9 @@ the two stages apart.
 
 JARF has no feedback amplifier and no self-biased block. The followers and preamps run open loop,
 and every bias current is mirrored from the IBIAS pin, whose two rails are driven by five-unit
-diodes so that they settle within about 60 ns of a start. So no stability or start-up result is
-given.
+diodes so that they settle within about 60 ns once CLK starts with the supply and IBIAS already up,
+which is how every bench starts. After a power-up, or when IBIAS comes up late, they take longer.
+No bench starts that way, so no start-up time is given, and no stability result either.
 
 ## The model
 
