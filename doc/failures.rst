@@ -522,28 +522,39 @@ Code-0 duty with CLKE's wire load
 The duty deck loaded CLKE with the 15 slices alone and left out the 40 fF wire estimate that
 jarf_core puts on it, and so did resolve and th. With the wire, the extracted adjuster gave a
 code-0 duty of 52.22% at slow, 1.62 V and 85 C with the passives high, and 51.90% and 51.63% at
-typical and fast at the same supply and temperature. CLKE falls through the NAND's series
-pull-down, then two 6 um devices, and under the wire that edge took 245 ps from 80% to 20% there,
-against 160 ps for the rise through the 14 um pull-up, so the high phase grew. The corners
-themselves gave 49.9 to 50.5%, and the duty rows were judged only there. All three decks now
-carry the wire, and the own row ``duty_lowest_low_supply_hot`` in signoff/core.toml holds the
-code-0 duty at 1.62 V and 85 C at every process corner.
+typical and fast at the same supply and temperature, while the corners gave 49.9 to 50.5% and the
+duty rows were judged only there. All three decks now carry the wire, and the own row
+``duty_lowest_low_supply_hot`` in signoff/core.toml holds the code-0 duty at 1.62 V and 85 C at
+every process corner.
 
-Two attempts, each on the redrawn and extracted adjuster with the duty deck at the three corners
-and at 1.62 V and 85 C (``signoff sim``, outside CI):
+At code 0 chain B falls together with chain A, since B has no unit on it. BN then rose 50 ps
+before AN at slow, 1.62 V, 85 C, because AN's 3 um restoring inverter drives the 14 um pull-up
+of CLKE: AN stood at 0.38 V when BN crossed half the supply, and CLKE's fall waited on the
+NAND's lower device, whose gate is AN. So code 0 fell with chain A, through two plain gates, and
+that wait grows at low supply and high temperature. It also explains the small first DUTY step
+(0.34% there, 0.9% at tt), since code 1 still waited on AN in part.
 
-- Pull-down at 8 um a device, with chain B's fixed unit put back so that both chains carry one.
-  The code-0 duty was 50.86 to 50.95% at 1.62 V and 85 C and 49.62 to 50.70% at the corners, and
-  the first DUTY step grew to 1.2 to 1.9%. But B's unit moved every code up, and DUTY 3 became
-  the code nearest 56% at tt (56.13% against 58.15% for DUTY 4). Left out.
-- Pull-down at 8 um a device alone, kept. The fall at slow, 1.62 V, 85 C now takes 183 ps. The
-  code-0 duty is 50.20, 50.34 and 50.19% at 1.62 V and 85 C (tt, ss, ff process), and 49.20,
-  48.93 and 48.77% at tt, ss_cold and ff_hot. DUTY 4 gives 56.01% at tt and DUTY 3 54.03%. The
-  larger gate on AN moves the evaluation edge 8 to 12 ps later. Against the same decks with the
-  wire and the 6 um pull-down, th's ``eval_margin_ns`` moved from -0.172, -0.360 and -0.240 ns to
-  -0.173, -0.386 and -0.242 ns at tt, ss_cold and ff_hot (th's own lock time at ss_cold read
-  14 ps longer, two steps of its sweep), and resolve's ``lock_margin_ns`` at ss_cold from -0.311
-  to -0.323 ns.
+Three attempts, each on the redrawn and extracted adjuster with the duty deck at the three
+corners and at 1.62 V and 85 C (``signoff sim``, outside CI):
+
+- NAND pull-down at 8 um a device, with chain B's fixed unit put back so that both chains carry
+  one. The code-0 duty was 50.86 to 50.95% at 1.62 V and 85 C, but B's unit moved every code up,
+  and DUTY 3 became the code nearest 56% at tt (56.13% against 58.15% for DUTY 4). Left out.
+- NAND pull-down at 8 um a device alone (commit aaaf2ca). The code-0 duty was 50.19 to 50.34% at
+  1.62 V and 85 C, but the faster fall shortened every code, and the working code's evaluation
+  phase at slow, 1.62 V, 85 C fell from 1.445 to 1.405 ns. The lock-sweep slices of resolve and th
+  at that crossing, which put their second latch on its rail 25 ps before CLKE fell, then came
+  18 ps late on every positive decision, so neither bench found a lock time there. Left out.
+- AN's restoring inverter at 6 um and 2.5 um in place of 3 um and 2 um, with the NAND as it was,
+  kept. AN now rises before BN at code 0, so CLKE falls with chain B at every code. The ratio of
+  the two devices keeps A's rise caught where it was, and the evaluation edge moves 0 to 8 ps.
+  The code-0 duty is 50.09, 50.07 and 50.15% at 1.62 V and 85 C (tt, ss and ff process), and
+  49.09, 48.32 and 49.24% at tt, ss_cold and ff_hot. The first DUTY step is 1.41 to 1.84%, and
+  codes 2 to 7 are 0.02 to 0.42% lower than before, mostly from the later edge. DUTY 4 gives 56.92% at tt and DUTY 3 54.93%, and the
+  working code's evaluation phase at slow, 1.62 V, 85 C is 1.442 ns. Against the same decks with
+  the 3 um inverter, th's ``eval_margin_ns`` moved from -0.172, -0.360 and -0.240 ns to -0.178,
+  -0.360 and -0.241 ns at tt, ss_cold and ff_hot, and resolve's ``lock_margin_ns`` at ss_cold from
+  -0.311 to -0.312 ns.
 
 Nominal DNL at fast, 1.98 V and 85 C with the passives high (open)
 -------------------------------------------------------------------

@@ -502,10 +502,10 @@ def logic(sheet, split, rails):
     """The restoring inverters of both chains and the NAND of their outputs that drives CLKE, between the delay
     stages. A and AN on the left mirror B and BN on the right. Returns the x of the met3 trunks that leave it."""
     trunks = {"A": -0.7, "B": 0.7, "CLKE": 0.0}
-    restore = params("XRA")
+    restores = [params("XRA"), params("XRB")]
 
     # restoring inverters, A into AN on the left and B into BN on the right
-    for half in (sheet, sheet.mirrored(0.0)):
+    for half, restore in zip((sheet, sheet.mirrored(0.0)), restores):
         p, n, join, output = inverter(half, -6.0, split, restore["wn"], restore["wp"], restore=True)
         for device in (p, n):
             drop(half, output, device.y + device.w / 2)
@@ -565,7 +565,7 @@ def logic(sheet, split, rails):
     # CLKE leaves downwards and runs to the clock delay's stage under the stage row, away from the chain nodes
     sheet.vline("met3", trunks["CLKE"], rails["CLKE"] - 0.17, y + w - 0.6 + 0.17, d.TRUNK)
     d.via3(sheet, trunks["CLKE"], rails["CLKE"])
-    top = y + max(w, restore["wp"]) + 0.6
+    top = y + max([w] + [restore["wp"] for restore in restores]) + 0.6
     bottom = heads - 0.6
     tap_strip(sheet, tap_x, split + 0.4, top, "n")
     tap_strip(sheet, tap_x, bottom, split - 0.4, "p")

@@ -41,8 +41,8 @@ XL22D D2 DELAY2 VSS adjuster_unit
 * chain A, sets the CLKE rising edge
 * The two chains are one cell with their own starving counts. B rises with twice its falling
 * current, so at DUTY 7 and ss_cold B still gets within 70 mV of VDD before it falls. A falls with
-* three times its rising current, which keeps its fall off the CLKE falling edge at the lowest
-* DUTY codes. Each chain's timed edge runs on 1 mA.
+* three times its rising current, so that at the lowest DUTY codes its fall still comes with B's.
+* Each chain's timed edge runs on 1 mA.
 XSA D2 A VBNL VBPL VDD VSS adjuster_starve mn=60 mp=20 ms=4 wp=4 $ 3 mA fall
 
 * Fixed units keep the code-0 edge on the current-limited ramp. With no fixed load the chain
@@ -58,7 +58,11 @@ XA2A A VSS VSS adjuster_unit
 XA2B A VSS VSS adjuster_unit
 XA2C A VSS VSS adjuster_unit
 XA2D A VSS VSS adjuster_unit
-XRA A AN VDD VSS adjuster_restore
+* AN drives CLKE's 14 um pull-up, so its restoring inverter is wider than B's. At the lowest DUTY
+* codes B falls with A, and AN must still rise before BN, or the CLKE fall waits on chain A through
+* the NAND's lower device. That wait grows at slow, 1.62 V and 85 C, where it took the code-0 duty
+* past 52%. The 6 to 2.5 um ratio keeps A's rise caught where the 3 to 2 um inverter caught it.
+XRA A AN VDD VSS adjuster_restore wn=2.5 wp=6
 
 * chain B, sets the CLKE falling edge
 XSB D2 B VBNL VBPL VDD VSS adjuster_starve mn=20 mp=40 ms=4 wp=4
@@ -77,13 +81,11 @@ XRB B BN VDD VSS adjuster_restore
 
 * OR of both chains, a NAND of the restored copies, driving CLKE
 * BN's pull-up is only a holder for CLKE between A's fall and B's, so B's rise stays off the
-* CLKE rising edge. The series pull-down drives CLKE's fall into the 15 slices and the CLKE wire.
-* It slows most at slow, 1.62 V and 85 C, where every picosecond lengthens the high phase, so it
-* is 8 um a device. At 6 um the code-0 duty passed 52% there.
+* CLKE rising edge. The narrow series pull-down fights AN's fall less, which speeds that edge.
 XGP1 CLKE AN VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=1.16 ps=15.16 $ 15 slices and CLKD's stage
 XGP2 CLKE BN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holder only
-XGN1 CLKE BN GM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ends the evaluation phase
-XGN2 GM AN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XGN1 CLKE BN GM VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ends the evaluation phase
+XGN2 GM AN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CLKD, CLKE inverted and delayed into the reset phase
 * The delay is cut to about 0.3 ns at ff_hot and 0.5 ns at ss_cold, which leaves 0.3 ns or more on
