@@ -540,9 +540,9 @@ Later findings
      - Covered by
    * - RV15
      - blocks a row
-     - The duty deck lacked CLKE's 40 fF wire, hiding a code-0 duty of 52.22% at slow, 1.62 V, 85 C.
-     - Wire in duty, resolve and th. NAND pull-down 8 um a device (doc/failures.rst).
-     - Own row ``duty_lowest_low_supply_hot``.
+     - The duty deck lacked CLKE's 40 fF wire, hiding 52.22% code-0 duty at slow, 1.62 V, 85 C.
+     - Wire in duty, resolve and th. Wider AN inverter, so CLKE falls with chain B (doc/failures.rst).
+     - Row ``duty_lowest_low_supply_hot``.
    * - RV16
      - misleads
      - The README's 60 ns bias settling held only with supply and IBIAS already up, and the aperture

@@ -8,21 +8,21 @@ create_clock -name CLKD -period $period [get_ports clk]
 set_input_transition 0.15 [get_ports clk]
 
 # Thermometer inputs
-# Figures from the duty deck on the extracted adjuster, CI run on commit 509d267
+# Figures from the duty deck on the extracted adjuster, signoff sim runs on commit c8dd122
 # (clkd_after_fall and clkd_before_rise, every DUTY code at tt, ss_cold and ff_hot).
-# T settles by the CLKE fall, which comes at least 0.346316 ns before the CLKD rise
-# (ff_hot, DUTY 0), so T arrives at most 2.5 - 0.346316 ns after the previous rise.
-# T changes again at the next CLKE rise, at least 0.318751 ns after the CLKD rise (ss_cold, DUTY 7).
+# T settles by the CLKE fall, which comes at least 0.344227 ns before the CLKD rise
+# (ff_hot, DUTY 0), so T arrives at most 2.5 - 0.344227 ns after the previous rise.
+# T changes again at the next CLKE rise, at least 0.31487 ns after the CLKD rise (ss_cold, DUTY 7).
 # The slices' set-reset latches have minimum devices on 20 fF of wire, hence the slow edge.
 set t_ports [get_ports {t[*]}]
-set_input_delay -clock CLKD -max [expr {$period - 0.346316}] $t_ports
-set_input_delay -clock CLKD -min 0.318751 $t_ports
+set_input_delay -clock CLKD -max [expr {$period - 0.344227}] $t_ports
+set_input_delay -clock CLKD -min 0.31487 $t_ports
 set_input_transition 0.4 $t_ports
 
 # Receiver on DCLK
 # DCLK is CLKD buffered by two inverters in the adjuster. dclk_delay_ns (CLKD rise to DCLK rise,
 # working code and DUTY 0) comes from the resolve bench on the extracted adjuster, signoff sim runs
-# on commit d082935: 0.1259 ns at ff_hot, 0.1650 at tt and 0.2477 at ss_cold.
+# on commit c8dd122: 0.1259 ns at ff_hot, 0.1650 at tt and 0.2477 at ss_cold.
 # The virtual clock's edge sits at the earliest rise, and the spread is its late source latency.
 set dclk_early 0.1259
 set dclk_late 0.2477
