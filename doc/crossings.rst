@@ -7,7 +7,7 @@ signoff/jarf.toml judged there as at a corner. The slice and the adjuster are si
 extracted layouts in every run and the front end as schematics, and signoff's status column calls
 such a mixed run "on the schematic". This file is written by
 ``make crossings`` (measure/crossings.py) from the tables that ``signoff sim`` left in
-build/crossings, on commit e82ba2e.
+build/crossings, on commit c8dd122.
 
 ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
 ---------------------------------------------------------
@@ -24,12 +24,12 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 51.848 dB
+     - 51.471 dB
      - ss_hot
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 1.1545 ns
+     - 1.1672 ns
      - ss_hot
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -39,37 +39,32 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 51.714 %
+     - 50.07 %
      - ss_hot
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 62.231 %
+     - 62.605 %
      - ss_hot
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.9242 %
+     - 2.0589 %
      - ss_hot
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 0.34518 %
+     - 1.4439 %
      - ss_hot
-     - met on the schematic
-   * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
-     - at most 1.98 V
-     - 1.7617 V
-     - ss_hot vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
      - at most 0.1 LSB
      - 0.06256 LSB
      - ss_hot
      - met on the schematic
-   * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
+   * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold end less the slice's lock time
      - at least 0 ns
-     - -0.039936 ns
+     - -0.32388 ns
      - ss_hot
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -77,9 +72,19 @@ ss_hot: slow, 1.62 V, 85 C, resistors and capacitors high
      - 0
      - ss_hot
      - missed on the schematic
+   * - Decision held when the slice input swings to the opposite full scale as the hold ends
+     - at least 1
+     - 0
+     - ss_hot
+     - missed on the schematic
+   * - Slice decisions that disagree with the held input over the 64-sample record, for preamp thresholds more than 0.25 LSB from it
+     - at most 1
+     - 0
+     - ss_hot
+     - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.36226 ns
+     - 0.3495 ns
      - ss_hot
      - met on the schematic
 
@@ -98,12 +103,12 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 54.607 dB
+     - 55.035 dB
      - ff_hot_low
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.9231 ns
+     - 0.92899 ns
      - ff_hot_low
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -113,37 +118,32 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 51.236 %
+     - 50.146 %
      - ff_hot_low
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 60.897 %
+     - 60.94 %
      - ff_hot_low
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.5748 %
+     - 1.5924 %
      - ff_hot_low
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 0.60726 %
+     - 1.4081 %
      - ff_hot_low
-     - met on the schematic
-   * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
-     - at most 1.98 V
-     - 1.674 V
-     - ff_hot_low vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
      - at most 0.1 LSB
      - 0.0321 LSB
      - ff_hot_low
      - met on the schematic
-   * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
+   * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold end less the slice's lock time
      - at least 0 ns
-     - -0.26561 ns
+     - -0.20553 ns
      - ff_hot_low
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -151,9 +151,19 @@ ff_hot_low: fast, 1.62 V, 85 C, resistors and capacitors low
      - 1
      - ff_hot_low
      - met on the schematic
+   * - Decision held when the slice input swings to the opposite full scale as the hold ends
+     - at least 1
+     - 1
+     - ff_hot_low
+     - met on the schematic
+   * - Slice decisions that disagree with the held input over the 64-sample record, for preamp thresholds more than 0.25 LSB from it
+     - at most 1
+     - 0
+     - ff_hot_low
+     - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.40333 ns
+     - 0.40075 ns
      - ff_hot_low
      - met on the schematic
 
@@ -172,12 +182,12 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 57.316 dB
+     - 56.473 dB
      - ff_cold_high
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.63806 ns
+     - 0.64122 ns
      - ff_cold_high
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -187,37 +197,32 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 49.13 %
+     - 48.797 %
      - ff_cold_high
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 62.537 %
+     - 62.359 %
      - ff_cold_high
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.9905 %
+     - 2.0174 %
      - ff_cold_high
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 1.8725 %
+     - 1.8738 %
      - ff_cold_high
-     - met on the schematic
-   * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
-     - at most 1.98 V
-     - 1.6579 V
-     - ff_cold_high vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
      - at most 0.1 LSB
      - 0.03514 LSB
      - ff_cold_high
      - met on the schematic
-   * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
+   * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold end less the slice's lock time
      - at least 0 ns
-     - -0.11983 ns
+     - -0.13361 ns
      - ff_cold_high
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -225,9 +230,19 @@ ff_cold_high: fast, 1.98 V, -20 C, resistors and capacitors low
      - 1
      - ff_cold_high
      - met on the schematic
+   * - Decision held when the slice input swings to the opposite full scale as the hold ends
+     - at least 1
+     - 1
+     - ff_cold_high
+     - met on the schematic
+   * - Slice decisions that disagree with the held input over the 64-sample record, for preamp thresholds more than 0.25 LSB from it
+     - at most 1
+     - 0
+     - ff_cold_high
+     - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.339 ns
+     - 0.33724 ns
      - ff_cold_high
      - met on the schematic
 
@@ -246,12 +261,12 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 51.106 dB
+     - 50.998 dB
      - ss_passives_low
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 1.0289 ns
+     - 1.0455 ns
      - ss_passives_low
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -261,37 +276,32 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 50.148 %
+     - 48.49 %
      - ss_passives_low
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 60.572 %
+     - 60.616 %
      - ss_passives_low
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 1.8606 %
+     - 1.8594 %
      - ss_passives_low
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 0.30798 %
+     - 1.5032 %
      - ss_passives_low
-     - met on the schematic
-   * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
-     - at most 1.98 V
-     - 1.6798 V
-     - ss_passives_low vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
      - at most 0.1 LSB
      - 0.05078 LSB
      - ss_passives_low
      - met on the schematic
-   * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
+   * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold end less the slice's lock time
      - at least 0 ns
-     - -0.078789 ns
+     - -0.24801 ns
      - ss_passives_low
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -299,9 +309,19 @@ ss_passives_low: slow, 1.62 V, -20 C, resistors and capacitors low
      - 0
      - ss_passives_low
      - missed on the schematic
+   * - Decision held when the slice input swings to the opposite full scale as the hold ends
+     - at least 1
+     - 0
+     - ss_passives_low
+     - missed on the schematic
+   * - Slice decisions that disagree with the held input over the 64-sample record, for preamp thresholds more than 0.25 LSB from it
+     - at most 1
+     - 0
+     - ss_passives_low
+     - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.44806 ns
+     - 0.44543 ns
      - ss_passives_low
      - met on the schematic
 
@@ -320,12 +340,12 @@ ff_passives_high: fast, 1.98 V, 85 C, resistors and capacitors high
      - Status
    * - Track-and-hold output SNDR at 193.75 MHz, loaded by the preamp array
      - at least 38 dB
-     - 52.445 dB
+     - 52.249 dB
      - ff_passives_high
      - met on the schematic
    * - First latch within 10% of the rails after the evaluation edge, 10 mV overdrive
      - at most 1.3 ns
-     - 0.74789 ns
+     - 0.75099 ns
      - ff_passives_high
      - met on the schematic
    * - Second latch holds the right decision for +10 mV and -10 mV overdrive
@@ -335,37 +355,32 @@ ff_passives_high: fast, 1.98 V, 85 C, resistors and capacitors high
      - met on the schematic
    * - Evaluation duty at the lowest duty code
      - at most 52 %
-     - 49.13 %
+     - 48.662 %
      - ff_passives_high
      - met on the schematic
    * - Evaluation duty at the highest duty code
      - at least 58 %
-     - 66.847 %
+     - 66.691 %
      - ff_passives_high
      - met on the schematic
    * - Largest duty step between neighbouring codes
      - at most 3 %
-     - 2.7121 %
+     - 2.7512 %
      - ff_passives_high
      - met on the schematic
    * - Smallest duty step between neighbouring codes
      - at least 0 %
-     - 2.4391 %
+     - 2.4512 %
      - ff_passives_high
-     - met on the schematic
-   * - Largest gate-to-terminal voltage on any bootstrap device, full-scale and 20% overrange input
-     - at most 1.98 V
-     - 1.76 V
-     - ff_passives_high vdd=1.98
      - met on the schematic
    * - Worst DNL of the nominal clocked thresholds, no mismatch
      - at most 0.1 LSB
      - 0.1498 LSB
      - ff_passives_high
      - missed on the schematic
-   * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold ends
+   * - Evaluation edge after every stage-2 output near the input settles to 0.1 LSB, and before the hold end less the slice's lock time
      - at least 0 ns
-     - -0.15019 ns
+     - -0.13075 ns
      - ff_passives_high
      - missed on the schematic
    * - Decision held when the slice input swings to the opposite full scale as the hold ends
@@ -373,8 +388,18 @@ ff_passives_high: fast, 1.98 V, 85 C, resistors and capacitors high
      - 1
      - ff_passives_high
      - met on the schematic
+   * - Decision held when the slice input swings to the opposite full scale as the hold ends
+     - at least 1
+     - 1
+     - ff_passives_high
+     - met on the schematic
+   * - Slice decisions that disagree with the held input over the 64-sample record, for preamp thresholds more than 0.25 LSB from it
+     - at most 1
+     - 0
+     - ff_passives_high
+     - met on the schematic
    * - CLKD rise inside the reset phase: from CLKE fall and to the next CLKE rise, worst DUTY code
      - at least 0.2 ns
-     - 0.37586 ns
+     - 0.37189 ns
      - ff_passives_high
      - met on the schematic

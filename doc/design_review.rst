@@ -32,10 +32,9 @@ second reading of the plan and the specification, in which nothing was simulated
        switch. Both chains are restored by low-threshold inverters that switch at about 42% of VDD,
        and every starved stage has a low-threshold PMOS switch, so the unit no longer depends on
        how far B must fall before a gate sees it (doc/failures.rst).
-     - ``duty`` at tt, ss_cold and ff_hot: unit 50, 52 and 48 ps, code 7 at 63.8% or more, steps
-       of 2.37% or less. Once outside CI (``signoff sim`` with ``--at``) at ss 85 C 1.62 V, ff 85 C
-       1.62 V and ff -20 C 1.98 V: unit 43, 37 and 49 ps, code 0 at 51.0% or less, code 7 at
-       61.4% or more, steps of 2.06% or less.
+     - ``duty`` on the extracted adjuster at tt, ss_cold and ff_hot (``signoff sim`` on c8dd122):
+       code 7 at 62.5% or more, steps of 2.45% or less. At the five crossings (``make crossings``
+       on c8dd122): code 0 at 50.15% or less, code 7 at 60.6% or more, steps of 2.75% or less.
    * - DR3
      - blocks a row
      - A DELAY load on one node of the shared stage moves one CLKE edge more than the other, so the
@@ -44,10 +43,9 @@ second reading of the plan and the specification, in which nothing was simulated
        same low-threshold PMOS switch as chains A and B, so a rising node waits on its input no
        longer than a falling one.
      - ``duty`` prints ``code0_delay0_pct``, ``code0_working_pct`` and ``code0_delay7_pct`` at
-       every corner: 49.8% to 51.6% over the three corners and the three crossings above, on the
-       schematic. On the extracted core the crossings run on e82ba2e gives 47.7 to 51.8% over the
-       five crossings, and 49.7 to 51.8% at slow, 85 C and 1.62 V, where chain A's fall now runs
-       on 3 mA (doc/failures.rst, "Code-0 duty at slow, 85 C and 1.62 V").
+       every corner. On the extracted core (``signoff sim`` and ``make crossings`` on c8dd122) they
+       lie between 46.4% and 50.1% at the three corners and between 47.3% and 50.8% at the five
+       crossings (doc/failures.rst, "Code-0 duty with CLKE's wire load").
    * - DR4
      - cuts margin to zero
      - Sampling the thermometer on CLKE rising races the next decision.

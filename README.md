@@ -182,12 +182,13 @@ value. 298 samples printed their figures and all 298 met the linearity limits, w
 Sample 252 stopped at 2.4 ns with "timestep too small" in a ladder well diode, and sample 89 hit
 signoff's 30-minute time-out while the machine was loaded by CI and the crossings run.
 
-`doc/crossings.rst` holds the crossings run (`make crossings` on commit e82ba2e). Beyond the
-evaluation window, which misses at every crossing as at the corners (-0.04 to -0.27 ns), it finds
+`doc/crossings.rst` holds the crossings run (`make crossings` on commit c8dd122). Beyond the
+evaluation window, which misses at every crossing as at the corners (-0.13 to -0.32 ns), it finds
 `nominal_dnl` at 0.150 LSB at fast, 1.98 V, 85 C with the passives high, and the swing case lost at
-both slow crossings. These are listed in `signoff/pending`. The code-0 duty at slow, 85 C and
-1.62 V is 51.71% on the extracted adjuster, after chain A's fall current was raised
-(`doc/failures.rst`).
+both slow crossings. These are listed in `signoff/pending`. The code-0 duty is 48.5 to 50.1% at the
+crossings on the extracted adjuster, and 50.07% at slow, 85 C and 1.62 V, which the own row
+`duty_lowest_low_supply_hot` in `signoff/core.toml` holds at every process corner
+(`doc/failures.rst`, "Code-0 duty with CLKE's wire load").
 
 `doc/model_records.rst` holds the model's long records (`make model-records`, see "The model").
 
