@@ -10,7 +10,7 @@ each followed by a second latch, and a bubble-voting encoder registers the Gray 
 What sets JARF apart is the clock of the slices. A duty/delay adjuster made of current-starved
 stages and MIM units places the evaluation edge inside the hold (DELAY[2:0]) and stretches the
 evaluation phase beyond half a period (DUTY[2:0]), so the latches are not starved at 1.62 V. The
-working codes are DUTY 4 (about 56% at tt) and DELAY 4, held at every corner.
+working codes are DUTY 4 (56.9% at tt, the code nearest 56%) and DELAY 4, held at every corner.
 
 .. code-block:: text
 
@@ -105,8 +105,8 @@ rise that ends its hold.
 The encoder is routed by the kit's stock OpenROAD flow (``make flow``) and timed at the slow
 (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners with a 5% derate. The arrival of T is taken
 from the duty bench at the worst DUTY code and corner, and D is checked against DCLK at the
-receiver for setup and hold. In the CI run on d6ef0d6 the routed encoder met hold at both corners
-(+0.121 ns slow, +0.209 ns fast) and setup at the fast corner (+0.323 ns), and missed setup at the
+receiver for setup and hold. In the CI run on 4f2e91b the routed encoder met hold at both corners
+(+0.117 ns slow, +0.205 ns fast) and setup at the fast corner (+0.321 ns), and missed setup at the
 slow corner by 0.032 ns on the path from the input register through the vote to the Gray output
 register. The D ports met setup against DCLK at both corners.
 
@@ -186,10 +186,9 @@ levels, each in the middle of its code, and a receiver of four dfxtp_1 captures 
    make integration
 
 ``make integration`` builds the encoder netlist and the extracted cells, runs ngspice from the
-project's root and prints each conversion against the code of its input level. On commit d6ef0d6
-at tt it gave codes 0, 15, 4, 11, 7, 8, 2 and 13, each equal to its input level, in 4.5 CPU
-minutes. It fails when a
-code differs. To use another corner, change the ``.lib`` section (tt, ss, ff and the others that
+project's root and prints each conversion against the code of its input level. On commit 4f2e91b
+at tt it gave codes 0, 15, 4, 11, 7, 8, 2 and 13, each equal to its input level, in 4.7 CPU
+minutes. It fails when a code differs. To use another corner, change the ``.lib`` section (tt, ss, ff and the others that
 the PDK lists), ``vdd`` and ``.temp`` at the top of the deck.
 
 Open items
@@ -197,7 +196,7 @@ Open items
 
 Every row that is missed stands in ``signoff/pending`` with its best figure and the attempts made on
 it, which doc/failures.rst records with their causes. The status column above marks them
-"missed, pending". In the CI run on d6ef0d6 they were:
+"missed, pending". In the CI run on 4f2e91b they were:
 
 .. list-table::
    :header-rows: 1
@@ -208,17 +207,18 @@ it, which doc/failures.rst records with their causes. The status column above ma
    * - ``encoder_setup``
      - -0.032 ns at ss_n40C_1v60
      - the vote-to-Gray path through four gates at the slow Liberty corner
-   * - ``eval_margin_typical_fast``
-     - -0.176 ns at tt, -0.229 ns at ff_hot
-     - the stage-2 outputs settle 1.11 to 1.15 ns after CLK falls, after the evaluation edge
+   * - ``eval_margin``
+     - -0.178 ns at tt, -0.360 ns at ss_cold, -0.241 ns at ff_hot
+     - the hold less the lock time less the stage-2 settling is negative at every corner (-0.182,
+       -0.316 and -0.102 ns)
    * - ``resolve_swing_slow``
      - 0 at ss_cold
-     - the drawn slice locks 0.336 ns after its edge, past the hold end
+     - the drawn slice locks 0.346 ns after its edge, past the hold end
    * - ``stage1_tau``
      - 171.4 ps
      - 100 ps needs at least 1.6 times the stage-1 current
    * - ``agreement_codes``
-     - 10 of 64
+     - 9 of 64
      - the model's stage 2 lacks the real stage's large-signal recovery
 
 Outside CI, ``make crossings`` lists misses at the crossings of the ranges (doc/crossings.rst),

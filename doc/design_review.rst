@@ -193,7 +193,12 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - The ramp and sine run the synthesised encoder in Icarus through ``d_cosim`` (DR8's step),
        and power keeps it on transistors. The ramp at tt then took 7.5 minutes, where it took
        12.9 on transistors.
-     - CI's own timing: ``.ci/run`` on a clean clone of d6ef0d6 with an empty HOME, on 8 cores
+     - CI's own timing: ``.ci/run`` on a clean clone of 4f2e91b with an empty HOME, on 8 cores
+       with nothing else running, took 62.3 minutes and 418 CPU minutes (416 user, 2.3 system).
+       core.toml's benches took 776 s, jarf.toml's rows 3281 s and its three planted faults 423 s.
+       The row ``duty_lowest_low_supply_hot`` adds three duty runs to core.toml, about 11 CPU
+       minutes in ``signoff sim``. Before that, ``.ci/run`` on a clean clone of d6ef0d6 with an
+       empty HOME, on 8 cores
        with nothing else running but a one-core ``make integration`` in its last 5 minutes, took
        59.6 minutes and 400 CPU minutes (397 user, 1.9 system). core.toml's benches took 743 s,
        jarf.toml's rows 3171 s and its three planted faults 368 s. The encoder's bench, reset test

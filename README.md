@@ -19,11 +19,13 @@ IBIAS ─► bias ─► VBN, VBP (every block, the adjuster's starved stages to
 
 ## Results
 
-Every figure below was made by `signoff run` in `.ci/run` on a clean clone of commit d6ef0d6, and
+Every figure below was made by `signoff run` in `.ci/run` on a clean clone of commit 4f2e91b, and
 `doc/datasheet.rst` holds the full tables (every row at every corner, aperture delay, offset and
-gain error at the corners and crossings, power by block, the edge and duty at every DUTY code) and
-the plots, all written by `make datasheet` from that run. The front end (th, ladder, preamp_array,
-bias) is simulated as hand-written schematics with junction areas and estimated wire loads. The
+gain error at the corners and crossings, power by block, the edge and duty at every DUTY code),
+written from that run by `doc/results.py`, and the plots. The duty and transistor-spectrum plots
+come from the same run, and the model plots from the `make model-records` run named in their
+captions. The front end (th, ladder, preamp_array, bias) is simulated as hand-written schematics
+with junction areas and estimated wire loads. The
 slice and the adjuster are simulated as their drawn layouts, extracted with capacitance, in every
 bench that holds them, so "core extracted" marks a whole-circuit or block figure with that mix.
 Model figures come from the real-number model with parameters that its bench took from block decks
@@ -34,57 +36,61 @@ at the same corner in the same run. The encoder rows come from Icarus and the Op
 | Distinct codes on the interleaved ramp, worse half | at least 16 | 16 | 16 | 16 | core extracted | met |
 | Code reversals on the ramp, worse half | at most 0 | 0 | 0 | 0 | core extracted | met |
 | SNDR, whole circuit, 64-sample record at 193.75 MHz | at least 22 dB at tt | 25.36 dB | | | core extracted | met |
-| Power, every supply, reference and the bias current | at most 40 mW at tt | 36.47 mW | | | core extracted | met |
-| Track-and-hold SNDR, clocked and loaded as in the converter | at least 38 dB | 56.6 dB | 54.7 dB | 53.3 dB | core extracted | met |
+| Power, every supply, reference and the bias current | at most 40 mW at tt | 36.49 mW | | | core extracted | met |
+| Track-and-hold SNDR, clocked and loaded as in the converter | at least 38 dB | 56.3 dB | 54.3 dB | 53.6 dB | core extracted | met |
 | Linearity yield, 30 mismatch samples at 1.62 V | at least 0.9 at tt | 1 (30 of 30) | | | core extracted | met |
-| First latch within 10% of the rails, 10 mV overdrive | at most 1.3 ns at ss_cold | | 1.027 ns | | core extracted | met |
+| First latch within 10% of the rails, 10 mV overdrive | at most 1.3 ns at ss_cold | | 1.043 ns | | core extracted | met |
 | Second latch holds the right decision, +10 and -10 mV | 1 at ss_cold | | 1 | | core extracted | met |
-| Duty at DUTY 0 | at most 52% | 50.16% | 50.14% | 49.62% | extracted | met |
-| Duty at DUTY 7 | at least 58% | 62.79% | 63.40% | 62.61% | extracted | met |
-| Largest duty step | at most 3% | 2.01% | 2.32% | 1.94% | extracted | met |
-| Smallest duty step | at least 0 | 0.90% | 0.45% | 1.73% | extracted | met |
-| SNDR from the model, 64-sample record | at least 22 dB | 26.11 dB | 25.80 dB | 25.11 dB | model | met |
-| Model against the whole circuit, SNDR difference | at most 1.5 dB at tt | 0.62 dB | | | model and core extracted | met |
-| SNDR gain of the working DUTY code over DUTY 0, from the model (stretch) | at least 1.5 dB at ss_cold | | -0.40 dB | | model | missed, gates nothing |
+| Duty at DUTY 0 | at most 52% | 49.09% | 48.32% | 49.24% | extracted | met |
+| Duty at DUTY 7 | at least 58% | 62.80% | 63.49% | 62.51% | extracted | met |
+| Largest duty step | at most 3% | 2.04% | 2.45% | 2.00% | extracted | met |
+| Smallest duty step | at least 0 | 1.84% | 1.84% | 1.83% | extracted | met |
+| Duty at DUTY 0 at 1.62 V and 85 C, each column's process and passives (own row) | at most 52% | 50.09% | 50.07% | 50.15% | extracted | met |
+| SNDR from the model, 64-sample record | at least 22 dB | 25.76 dB | 26.21 dB | 25.11 dB | model | met |
+| Model against the whole circuit, SNDR difference | at most 1.5 dB at tt | 0.40 dB | | | model and core extracted | met |
+| SNDR gain of the working DUTY code over DUTY 0, from the model (stretch) | at least 1.5 dB at ss_cold | | 0.09 dB | | model | missed, gates nothing |
 | Encoder bench, mismatches against the reference | 0 | 0 of 3266 vectors | | | RTL in Icarus | met |
 | Encoder outputs unknown under reset | 0 | 0 | | | RTL and mapped netlist in Icarus | met |
 | Encoder setup slack, slow and fast Liberty, 5% derate | at least 0 | -0.032 ns (slow), +0.32 ns (fast) | | | routed encoder | pending |
-| Encoder hold slack | at least 0 | +0.121 ns (slow), +0.21 ns (fast) | | | routed encoder | met |
+| Encoder hold slack | at least 0 | +0.117 ns (slow), +0.21 ns (fast) | | | routed encoder | met |
 | Encoder routing violations | 0 | 0 | | | routed encoder | met |
-| Codes in which the model and the whole circuit differ (own row) | at most 2 of 64 at tt | 10 | | | model and core extracted | pending |
-| CLKD rise inside the reset phase, worst DUTY code (own row) | at least 0.2 ns | 0.430 ns | 0.326 ns | 0.342 ns | extracted | met |
+| Codes in which the model and the whole circuit differ (own row) | at most 2 of 64 at tt | 9 | | | model and core extracted | pending |
+| CLKD rise inside the reset phase, worst DUTY code (own row) | at least 0.2 ns | 0.434 ns | 0.315 ns | 0.344 ns | extracted | met |
 | Decision kept when the input swings away as the hold ends (own rows, split by corner) | 1 | 1 | 0 | 1 | extracted | met at tt and ff_hot, pending at ss_cold |
-| Evaluation edge inside the measured window (own rows, split by corner) | at least 0 ns | -0.176 ns | 0.017 ns | -0.229 ns | core extracted | met at ss_cold, pending at tt and ff_hot |
+| Evaluation edge inside the measured window, closing at the hold end less the lock time (own row) | at least 0 ns | -0.178 ns | -0.360 ns | -0.241 ns | core extracted | pending |
+| Slice decisions that disagree with the held input, th (own row) | at most 1 | 0 | 0 | 0 | core extracted | met |
+| Ramp codes that differ from an ideal quantiser, levels clear of every threshold (own row) | at most 1 | 0 | 0 | 0 | core extracted | met |
 | Worst DNL of the nominal clocked thresholds (own row) | at most 0.1 LSB | 0.037 LSB | 0.025 LSB | 0.048 LSB | core extracted | met |
 | Largest voltage across a thin oxide at 1.98 V, oxide bench (own row) | at most 1.98 V | 1.743 V | 1.783 V | 1.695 V | schematic | met |
 | Stage-1 time constant, mean of 30 samples at 1.62 V (own row) | at most 100 ps at tt | 171.4 ps | | | core extracted | pending |
 
 The planted faults were all caught in the same run: `thin_recharge_device` (oxide row, 2.160 V),
-`ladder_segment_long` (model row, 19.86 dB) and `vote_wrong_neighbour` (encoder bench, 477
+`ladder_segment_long` (model row, 20.10 dB) and `vote_wrong_neighbour` (encoder bench, 477
 failures) in `signoff/jarf.toml`, and `straight_input_pair` (LVS) in `signoff/core.toml`.
 
 A few more figures from the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Evaluation edge after CLK falls (th) | 0.975 ns | 1.200 ns | 0.882 ns |
+| Evaluation edge after CLK falls (th) | 1.003 ns | 1.235 ns | 0.909 ns |
 | Aperture delay, from the CLK pin's fall to the instant of the 50 Ohm source voltage that is held, follower outputs (th). The VIP and VIN pins lag that source, so the delay from the pins is longer | 0.141 ns | 0.221 ns | 0.114 ns |
-| Stage-2 outputs within 0.1 LSB after CLK falls (th) | 1.151 ns | 1.182 ns | 1.110 ns |
-| Worst stage-2 error at the edge, input-referred (th) | 0.57 LSB | 0.08 LSB | 0.82 LSB |
-| Slice lock time after its edge (resolve) | 0.243 ns | 0.336 ns | 0.197 ns |
-| First-latch regeneration time constant (resolve) | 92 ps | 114 ps | 74 ps |
-| First latch within 10% of the rails, 10 mV (resolve) | 0.829 ns | 1.027 ns | 0.748 ns |
-| CLKE high at the working code and at DUTY 0 (resolve) | 1.419 and 1.252 ns | 1.431 and 1.253 ns | 1.425 and 1.239 ns |
+| Stage-2 outputs within 0.1 LSB after CLK falls (th) | 1.181 ns | 1.192 ns | 1.150 ns |
+| Worst stage-2 error at the edge, input-referred (th) | 0.52 LSB | 0.03 LSB | 0.81 LSB |
+| Slice lock time after its edge (resolve) | 0.253 ns | 0.346 ns | 0.207 ns |
+| First-latch regeneration time constant (resolve) | 92 ps | 115 ps | 74 ps |
+| First latch within 10% of the rails, 10 mV (resolve) | 0.835 ns | 1.043 ns | 0.748 ns |
+| CLKE high at the working code and at DUTY 0 (resolve) | 1.422 and 1.226 ns | 1.433 and 1.207 ns | 1.424 and 1.230 ns |
 | DCLK after CLKD rises (resolve) | 0.165 ns | 0.248 ns | 0.126 ns |
 | Track-and-hold noise, estimate from .noise (th) | 260 uV | 237 uV | 294 uV |
-| Model SNDR at DUTY 0 (model) | 26.11 dB | 26.21 dB | 25.04 dB |
+| Model SNDR at DUTY 0 (model) | 25.98 dB | 26.11 dB | 25.11 dB |
 
 The track-and-hold noise is an estimate from `.noise` in track, printed by the th bench apart from
 its transient SNDR, since ngspice's devices are silent in a transient. The drawn slice is 512.6 um2
 and the drawn adjuster 16327 um2. In the same CI run `signoff run signoff/core.toml` ended SIGNOFF
-PASS, with `duty_step` at 2.01, 2.32 and 1.94% and `resolve_settle` at 1.027 ns at ss_cold on the
-extracted cells, and `signoff run signoff/jarf.toml` ended SIGNOFF OPEN, with 23 of 28 rows met and
-every other row in `signoff/pending`.
+PASS, with `duty_step` at 2.04, 2.45 and 2.00%, `resolve_settle` at 1.043 ns at ss_cold and
+`duty_lowest_low_supply_hot` at 50.09, 50.07 and 50.15% on the extracted cells, and
+`signoff run signoff/jarf.toml` ended SIGNOFF OPEN, with 24 of 29 rows met and every other row in
+`signoff/pending`.
 
 ### Track-and-hold alone
 
@@ -193,7 +199,7 @@ crossings on the extracted adjuster, and 50.07% at slow, 85 C and 1.62 V, which 
 `doc/model_records.rst` holds the model's long records (`make model-records`, see "The model").
 
 Open rows and parts are listed in `signoff/pending`, which CI prints. The last line of
-`signoff run` is the verdict: only SIGNOFF PASS is signed off. In the CI run on 509d267
+`signoff run` is the verdict: only SIGNOFF PASS is signed off. In the CI run on 4f2e91b
 `signoff/core.toml` ended SIGNOFF PASS and `signoff/jarf.toml` ended SIGNOFF OPEN: every item that
 failed there is on the pending list.
 
@@ -212,8 +218,9 @@ failed there is on the pending list.
 | DCLK | output | CMOS | CLKD buffered, captures D one period after the encoder launches it |
 
 The working codes are DUTY = 4 and DELAY = 4 (`bench/codes.sp`), held at every corner. DUTY 4 is
-the code nearest 56% at tt. With the drawn core, DELAY 4 puts the evaluation edge 0.97 ns after CLK
-falls at tt, 1.19 ns at ss_cold and 0.88 ns at ff_hot (duty bench). The plan asked for the code nearest the centre
+the code nearest 56% at tt (56.9% against 54.9% for DUTY 3). With the drawn core, DELAY 4 puts the
+evaluation edge 0.99 ns after CLK falls at tt, 1.22 ns at ss_cold and 0.90 ns at ff_hot (duty
+bench, CI run on 4f2e91b). The plan asked for the code nearest the centre
 of the measured evaluation window at tt, but that window is empty (the stage-2 outputs settle only
 1.1 to 1.2 ns after CLK falls), and a later code would put the ss_cold edge past the end of the hold.
 On the schematic DELAY 4 was the latest code at which a slice kept its decision when its input swung
@@ -227,8 +234,10 @@ The adjuster delays CLK through a current-starved stage whose DELAY units are MI
 between a rising and a falling node, then splits it into two matched chains. Chain B carries the
 DUTY units, so it falls later than chain A. Both are restored near half the supply by
 low-threshold inverters and combined in a NAND, so CLKE rises with chain A and falls with chain B.
+A's restoring inverter is the wider one, because it drives CLKE's pull-up, and at the lowest DUTY
+codes, where B falls with A, it still raises AN before BN, so CLKE falls with chain B there too.
 Every delay that places an edge is a MIM unit charged from the bias current, which is why the
-DUTY unit stays between 48 and 52 ps over the corners. CLKD samples the slices' second latches in
+DUTY unit, the mean step from DUTY 1 to DUTY 7, stays between 47 and 55 ps over the corners. CLKD samples the slices' second latches in
 the middle of their reset phase, and DCLK is CLKD buffered by two inverters.
 
 The slice is a double-tail comparator. Its input pair charges two integrating nodes while CLKE is
@@ -280,11 +289,10 @@ the hold. It prints the codes in which the two differ and, for sample 10 of the 
 stage-2 output of the preamp nearest the held input at the evaluation edge and at the hold end
 from both.
 
-In the CI run on 509d267 the model and the transistors are 0.62 dB apart at tt (25.98 against
-25.36 dB), but 10 of the 64
-codes differ, each by one code at a held input within 8 mV of a threshold, against the own row's
-2. The model's stage 2 leaves its rail at once and closes on its final value along the tail of
-two small-signal poles, while the transistors' stage 2 stays near the rail longer and then
+In the CI run on 4f2e91b the model and the transistors are 0.40 dB apart at tt (25.76 against
+25.36 dB), but 9 of the 64 codes differ, each by one code, against the own row's 2. The model's
+stage 2 leaves its rail at once and closes on its final value along the tail of two small-signal
+poles, while the transistors' stage 2 stays near the rail longer and then
 crosses nearly twice as fast, so near a threshold the slice integrates a different sign
 (`doc/failures.rst`). The row stays in `signoff/pending`.
 
