@@ -188,8 +188,8 @@ levels, each in the middle of its code, and a receiver of four dfxtp_1 captures 
 ``make integration`` builds the encoder netlist and the extracted cells, runs ngspice from the
 project's root and prints each conversion against the code of its input level. On commit 4f2e91b
 at tt it gave codes 0, 15, 4, 11, 7, 8, 2 and 13, each equal to its input level, in 4.7 CPU
-minutes. It fails when a code differs. To use another corner, change the ``.lib`` section (tt, ss, ff and the others that
-the PDK lists), ``vdd`` and ``.temp`` at the top of the deck.
+minutes. It fails when a code differs. To use another corner, change the ``.lib`` section (tt,
+ss, ff and the others that the PDK lists), ``vdd`` and ``.temp`` at the top of the deck.
 
 Open items
 ----------

@@ -198,8 +198,8 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
        core.toml's benches took 776 s, jarf.toml's rows 3281 s and its three planted faults 423 s.
        The row ``duty_lowest_low_supply_hot`` adds three duty runs to core.toml, about 11 CPU
        minutes in ``signoff sim``. Before that, ``.ci/run`` on a clean clone of d6ef0d6 with an
-       empty HOME, on 8 cores
-       with nothing else running but a one-core ``make integration`` in its last 5 minutes, took
+       empty HOME, on 8 cores with nothing else running but a one-core ``make integration`` in its
+       last 5 minutes, took
        59.6 minutes and 400 CPU minutes (397 user, 1.9 system). core.toml's benches took 743 s,
        jarf.toml's rows 3171 s and its three planted faults 368 s. The encoder's bench, reset test
        and flow add about 2 CPU minutes, so most of the rise from 509d267 is not theirs; the

@@ -550,8 +550,9 @@ corners and at 1.62 V and 85 C (``signoff sim``, outside CI):
   the two devices keeps A's rise caught where it was, and the evaluation edge moves 0 to 8 ps.
   The code-0 duty is 50.09, 50.07 and 50.15% at 1.62 V and 85 C (tt, ss and ff process), and
   49.09, 48.32 and 49.24% at tt, ss_cold and ff_hot. The first DUTY step is 1.41 to 1.84%, and
-  codes 2 to 7 are 0.02 to 0.42% lower than before, mostly from the later edge. DUTY 4 gives 56.92% at tt and DUTY 3 54.93%, and the
-  working code's evaluation phase at slow, 1.62 V, 85 C is 1.442 ns. Against the same decks with
+  codes 2 to 7 are 0.02 to 0.42% lower than before, mostly from the later edge. DUTY 4 gives
+  56.92% at tt and DUTY 3 54.93%, and the working code's evaluation phase at slow, 1.62 V, 85 C is
+  1.442 ns. Against the same decks with
   the 3 um inverter, th's ``eval_margin_ns`` moved from -0.172, -0.360 and -0.240 ns to -0.178,
   -0.360 and -0.241 ns at tt, ss_cold and ff_hot, and resolve's ``lock_margin_ns`` at ss_cold from
   -0.311 to -0.312 ns.
