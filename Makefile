@@ -46,7 +46,8 @@ stimulus:
 	$(PYTHON) -m measure.stimulus
 	$(PYTHON) -m measure.lock_sweep
 
-test: $(PACKAGES) encoder
+# the tests, with the implant check of the drawn core (tests/test_implants.py)
+test: $(PACKAGES) encoder layout
 	$(PYTHON) -m pytest -q tests
 
 # one conversion of the 64-sample sine at the typical corner, with its figures

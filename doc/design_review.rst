@@ -552,3 +552,9 @@ Later findings
        delay read as from the input pins.
      - Both statements narrowed, the delay referred to the 50 Ohm source.
      - none needed
+   * - RV17
+     - breaks a kit rule
+     - psd.5a in the adjuster, 15 places: psdm flush with the ends of the MIM units' tap strips, and
+       0.10 um past BN's restoring pmos. Neither DRC deck that signoff runs has the rule.
+     - psdm 0.125 um past each strip's ends and 0.15 um past the pmos; extraction unchanged.
+     - ``layout/implants.py`` in ``make test`` (``tests/test_implants.py``).

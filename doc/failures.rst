@@ -640,3 +640,14 @@ a221 cells -1.04 ns, the a31, o31, a32 and o32 cells -0.96 ns, and no dfrtp_1 -0
 synthesis clock of 1.1 ns and a footprint-free repair changed nothing, and the slow Liberty could
 not be given to synthesis from the design's configuration, because the platform sets LIB_FILES
 after it. The ``encoder_setup`` row stays pending with -0.032 ns.
+
+Implant short of the adjuster's p diffusion
+-------------------------------------------
+
+The kit's rule psd.5a wants psdm 0.125 um past every p diffusion and tap. In the adjuster each MIM
+unit's p-tap strip had psdm only along its length, so the strip ends at the array's top and bottom
+rows and at the clock delay's unit were flush with it (14 places), and the logic block's psdm
+ended 0.10 um past BN's restoring pmos. Neither DRC deck that signoff runs has the rule, so both
+cells passed. The unit's psdm now runs 0.125 um past the strip's ends, and the logic block's
+0.15 um past the pmos; the extracted netlists are unchanged. ``layout/implants.py`` checks the rule
+and ``make test`` runs it.

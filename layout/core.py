@@ -571,7 +571,8 @@ def logic(sheet, split, rails):
     tap_strip(sheet, tap_x, bottom, split - 0.4, "p")
     to_rails(sheet, tap_x, (bottom, split - 0.4), (split + 0.4, top), rails)
     sheet.rect("nwell", -LOGIC / 2, split, LOGIC / 2, top + 0.3)
-    sheet.rect("psdm", -6.3, split + 0.3, tap_x - 0.3, top - 0.2)
+    # psdm's right edge is 0.15 past BN's pmos at x = 6.0 (IMPLANT at least) and 0.125 clear of the n-tap's nsdm
+    sheet.rect("psdm", -6.3, split + 0.3, tap_x - 0.25, top - 0.2)
     sheet.rect("nsdm", -6.3, bottom + 0.2, tap_x - 0.3, split - 0.3)
     return trunks
 

@@ -290,7 +290,7 @@ def unit(sheet, x, y, gate, strip):
 
     # p-tap strip, VSS
     sheet.rect("tap", x + 0.55, y, x + 0.95, y + UNIT_Y)
-    sheet.rect("psdm", x + 0.425, y, x + 1.075, y + UNIT_Y)
+    sheet.rect("psdm", x + 0.425, y - IMPLANT, x + 1.075, y + UNIT_Y + IMPLANT)  # IMPLANT past the strip's ends too
     sheet.rect("li", x + 0.66, y, x + 0.84, y + UNIT_Y)
     sheet.rect("met1", x + 0.55, y, x + 0.95, y + UNIT_Y)
     licon_column(sheet, x + 0.75, y + 0.2, y + UNIT_Y - 0.2)

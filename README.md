@@ -351,7 +351,10 @@ redraws itself. Devices are wired in li and met1 with met2 buses, vertical nets 
 trunks, and the adjuster's timing nodes run in met4. `signoff run signoff/core.toml` checks both
 cells with KLayout's and Magic's DRC and with LVS, extracts their capacitance, and runs the duty
 and resolve benches on the extracted cells. `signoff/jarf.toml` simulates the same extracted
-cells in every bench.
+cells in every bench. Neither DRC deck that `signoff` runs checks the kit's implant enclosure
+(rules psd.5a and psd.5b, nsd.5a and nsd.5b: psdm or nsdm 0.125 um past each diffusion and tap,
+except along a butting edge), so `layout/implants.py` checks it on both cells, and `make test`
+fails on any miss.
 
 ![The drawn slice and adjuster](doc/core.png)
 
@@ -375,21 +378,20 @@ middle.
 ## Using it
 
 The machine needs ngspice (with XSPICE's d_cosim), Icarus Verilog, Yosys (with `read_slang`), the
-sky130A PDK under `$PDK_ROOT`, Python 3.11 or newer with pip, KLayout's Python module
-(`$PYTHON_EXE`) for the layout picture, OpenROAD-flow-scripts under `$FLOW_HOME` for the encoder's
-flow, and `signoff`, the project's sign-off command, which judges every row, runs DRC, LVS and
-extraction on the drawn core and plants the faults. Only a run whose last line reads SIGNOFF PASS
+sky130A PDK under `$PDK_ROOT`, Python 3.11 or newer with pip, OpenROAD-flow-scripts under
+`$FLOW_HOME` for the encoder's flow, and `signoff`, the project's sign-off command, which judges
+every row, runs DRC, LVS and extraction on the drawn core and plants the faults. Only a run whose last line reads SIGNOFF PASS
 is signed off. JARF's runs end SIGNOFF OPEN, because the items in `signoff/pending` are still open.
 On a fresh machine:
 
 ```
 make conversion    # one 64-sample sine conversion at typical, with its SNDR
-make test          # the tests of the measurement code, the model and the encoder (pytest)
+make test          # the tests of the measurement code, the model, the encoder and the layout's implants
 ```
 
-Both commands first install the Python packages of `requirements.txt` (numpy, pytest, gdstk and
-matplotlib) into the `python3` on the PATH, once, through the stamp target `make python-packages`.
-Use a virtual environment if that Python is the system's. In a fresh clone with an empty HOME and
+Both commands first install the Python packages of `requirements.txt` (numpy, pytest, gdstk,
+matplotlib and KLayout's module, klayout) into the `python3` on the PATH, once, through the stamp
+target `make python-packages`. Use a virtual environment if that Python is the system's. In a fresh clone with an empty HOME and
 a virtual environment holding none of the packages, `make conversion` took 11.6 minutes on one
 core (commit 3c68fca: the encoder, the layout, then the sine bench at tt, which printed an SNDR of
 25.36 dB), and `make test` on commit 4a3e462 took 34 seconds, the install included.
@@ -424,11 +426,11 @@ nothing. `SIGNOFF_RUN_NAME` and `RECORDS_RUN_NAME` say in each caption which run
 | netlist/ | one subcircuit a file (th, ladder, bias, preamp_array, slice, adjuster) and the top jarf_adc.sp |
 | rtl/ | encoder.sv |
 | flow/ | the encoder's OpenROAD flow (config.mk, constraint.sdc, encoder_flow.sh, timing.tcl) and write_spice.py, which writes the synthesised encoder as kit-cell SPICE |
-| layout/ | core.py, which draws the slice and the adjuster with gdstk, and plot.py for doc/core.png |
+| layout/ | core.py, which draws the slice and the adjuster with gdstk, implants.py, which checks their implant enclosure, and plot.py for doc/core.png |
 | bench/ | ngspice testbenches, the integration deck, the working codes, the crossings configuration and the generated ramp input |
 | measure/ | measurement code, run by signoff after each bench |
 | model/ | the real-number model (jarf.sv), its Icarus runner, the driver of the model and agreement benches, and the long records |
-| tests/ | tests of the measurement code, their fixed inputs under tests/cases/, and the planted faults under tests/faults/ |
+| tests/ | tests of the measurement code and the implant check, their fixed inputs under tests/cases/, and the planted faults under tests/faults/ |
 | signoff/ | jarf.toml, core.toml, the locked limits and the pending list |
 | doc/ | the datasheet (datasheet.rst, with results.rst and plots/ written by results.py and plots.py), design review, design failures, crossings, bench clock duty, model records and the layout pictures |
 
