@@ -193,7 +193,16 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
      - The ramp and sine run the synthesised encoder in Icarus through ``d_cosim`` (DR8's step),
        and power keeps it on transistors. The ramp at tt then took 7.5 minutes, where it took
        12.9 on transistors.
-     - CI's own timing: ``.ci/run`` on a clean clone of 4f2e91b with an empty HOME, on 8 cores
+     - CI's own timing: ``.ci/run`` on a clean clone of 9195a00 with an empty HOME, on 8 cores
+       with nothing else running, took 117.7 minutes and 829 CPU minutes (825 user, 3.6 system)
+       and exited 1. core.toml's benches took 1663 s, jarf.toml's rows 6119 s and its three planted
+       faults 891 s, about twice 4f2e91b's, on a machine where a lone core duty bench at tt (two
+       runs) took 24 CPU minutes; ngspice ran past signoff's time-outs: th at every corner
+       (30 minutes; th_sndr, decision_errors and eval_margin gave no value) and the agreement
+       bench's sine (25 minutes; model_agreement and agreement_codes gave no value). Magic's
+       extraction of both cells is the same as on 4f2e91b, and every other row gave the same
+       verdict; core.toml ended SIGNOFF PASS. CI on 9195a00 is therefore not green on this
+       machine. Before that, ``.ci/run`` on a clean clone of 4f2e91b with an empty HOME, on 8 cores
        with nothing else running, took 62.3 minutes and 418 CPU minutes (416 user, 2.3 system).
        core.toml's benches took 776 s, jarf.toml's rows 3281 s and its three planted faults 423 s.
        The row ``duty_lowest_low_supply_hot`` adds three duty runs to core.toml, about 11 CPU
