@@ -10,6 +10,7 @@ import sys
 
 import klayout.db as db
 
+# the rule and the kit's layer numbers, kept apart from devices.py so that the check shares no value with the drawing
 ENCLOSURE = 0.125
 LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
 
