@@ -380,9 +380,9 @@ middle.
 The machine needs ngspice (with XSPICE's d_cosim), Icarus Verilog, Yosys (with `read_slang`), the
 sky130A PDK under `$PDK_ROOT`, Python 3.11 or newer with pip, OpenROAD-flow-scripts under
 `$FLOW_HOME` for the encoder's flow, and `signoff`, the project's sign-off command, which judges
-every row, runs DRC, LVS and extraction on the drawn core and plants the faults. Only a run whose last line reads SIGNOFF PASS
-is signed off. JARF's runs end SIGNOFF OPEN, because the items in `signoff/pending` are still open.
-On a fresh machine:
+every row, runs DRC, LVS and extraction on the drawn core and plants the faults. Only a run whose
+last line reads SIGNOFF PASS is signed off. JARF's runs end SIGNOFF OPEN, because the items in
+`signoff/pending` are still open. On a fresh machine:
 
 ```
 make conversion    # one 64-sample sine conversion at typical, with its SNDR
@@ -391,10 +391,11 @@ make test          # the tests of the measurement code, the model, the encoder a
 
 Both commands first install the Python packages of `requirements.txt` (numpy, pytest, gdstk,
 matplotlib and KLayout's module, klayout) into the `python3` on the PATH, once, through the stamp
-target `make python-packages`. Use a virtual environment if that Python is the system's. In a fresh clone with an empty HOME and
-a virtual environment holding none of the packages, `make conversion` took 11.6 minutes on one
-core (commit 3c68fca: the encoder, the layout, then the sine bench at tt, which printed an SNDR of
-25.36 dB), and `make test` on commit 4a3e462 took 34 seconds, the install included.
+target `make python-packages`. Use a virtual environment if that Python is the system's. In a
+fresh clone with an empty HOME and a virtual environment holding none of the packages,
+`make conversion` took 11.6 minutes on one core (commit 3c68fca: the encoder, the layout, then the
+sine bench at tt, which printed an SNDR of 25.36 dB), and `make test` on commit 4a3e462 took 34
+seconds, the install included.
 
 `.ci/run` installs the Python packages, builds the encoder netlist, its Icarus image and the layout,
 runs `make test`, then runs `signoff run` on every configuration in `signoff/` side by side, each
