@@ -1,6 +1,6 @@
 duty bench: adjuster clocking 15 slices, DUTY stepped 0 to 7, then DELAY at code 0
 
-.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 sparse
+.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 klu
 .include bench/codes.sp
 
 * supplies and bias

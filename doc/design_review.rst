@@ -192,7 +192,14 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
        CPU minutes to CI.
      - The ramp and sine run the synthesised encoder in Icarus through ``d_cosim`` (DR8's step),
        and power keeps it on transistors. The ramp at tt then took 7.5 minutes, where it took
-       12.9 on transistors.
+       12.9 on transistors. ``.ci/run`` runs the configurations in turn, each on every core, as
+       signoff's time-outs count wall-clock minutes. The duty deck runs on KLU, which printed the
+       same figures at tt, ss_cold and ff_hot as Sparse and took 388 against 497 CPU seconds at
+       tt (``signoff sim``, one run each, side by side). The model and agreement benches at tt
+       share their three block runs (``model/driver.py``, ``run_block``). The th deck stays on
+       Sparse: on KLU, with Sparse for its noise analysis, it took 817 CPU seconds at tt against
+       614 on Sparse (two runs at different times, so not a clean comparison), and its SNDR
+       moved by 0.36 dB.
      - CI's own timing: ``.ci/run`` on a clean clone of 9195a00 with an empty HOME, on 8 cores
        with nothing else running, took 117.7 minutes and 829 CPU minutes (825 user, 3.6 system)
        and exited 1. core.toml's benches took 1663 s, jarf.toml's rows 6119 s and its three planted

@@ -1,8 +1,11 @@
 """The model and agreement benches: block decks at signoff's corner, then the real-number model."""
 import argparse
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -21,8 +24,13 @@ from model import icarus
 
 ROOT = Path(__file__).resolve().parent.parent
 PREAMPS = range(1, 16)
-DECK_MINUTES = 25
+# A deck that runs this long is stopped, within the 45 and 60 minutes that signoff gives the
+# model and agreement benches (signoff/jarf.toml), so that no ngspice outlives its bench.
+DECK_MINUTES = 40
 WORKERS = 4
+# Block runs that the model and agreement benches share within one signoff run, beside their
+# run folders (spec/ of a sign-off run, or a fault's own run folder).
+SHARED = "shared_blocks"
 
 # The harness clock, pulse(0 vdd 0 50p 50p 1.2n 2.5n), crosses mid-supply 25 ps into each rise
 # and each fall, so it falls at 1.275 ns + n * 2.5 ns and is high for 1.25 ns.
@@ -117,10 +125,28 @@ def log_errors(text):
     return [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
 
 
-def run_block(name, deck, post, folder):
-    """Run one deck in its own folder, then its measurement; the figures of both."""
-    here = folder / name
-    write_deck(deck, here)
+def run_key(deck_path):
+    """A digest of all that decides a run: the deck, the contents of signoff's header and cells
+    without their comment lines, the .spiceinit and signoff's corner, supply, temperature, seed
+    and parameters. Two runs with the same digest simulate the same circuit in the same way."""
+    digest = hashlib.sha256()
+    for line in deck_path.read_text().splitlines():
+        match = re.match(r"\.include\s+(\S+)$", line)
+        if match and match.group(1) in (os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")):
+            for part in Path(match.group(1)).read_text().splitlines():
+                if not part.lstrip().startswith("*"):
+                    digest.update(part.encode() + b"\n")
+        else:
+            digest.update(line.encode() + b"\n")
+    digest.update(SPICEINIT.encode())
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            digest.update(f"{name}={os.environ[name]}\n".encode())
+    return digest.hexdigest()
+
+
+def simulate(name, here, post):
+    """ngspice on the deck in here, then its measurement."""
     log = here / "run.log"
     try:
         with open(log, "w") as out:
@@ -137,17 +163,48 @@ def run_block(name, deck, post, folder):
     (here / "post.log").write_text(measured.stdout + measured.stderr)
     if measured.returncode != 0:
         raise MeasureError(f"{name}: {' '.join(post)} failed: {measured.stderr.strip()[-300:]}")
-    figures = read_figures(log)
+
+
+def run_block(name, deck, post, folder, shared=None):
+    """Run one deck in its own folder, then its measurement; the figures of both.
+
+    With shared, a folder of the same signoff run, a run with the same digest (run_key) that
+    another bench has finished is copied in place of a new one, and a run that another bench is
+    making is waited for. A run that failed leaves no record there, so it is made again.
+    """
+    here = folder / name
+    write_deck(deck, here)
+    if shared is None:
+        simulate(name, here, post)
+    else:
+        shared.mkdir(parents=True, exist_ok=True)
+        key = run_key(here / "deck.sp")
+        with open(shared / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            record = shared / f"{key}.done"
+            source = Path(record.read_text().strip()) if record.is_file() else None
+            if source is not None and source != here and (source / "run.log").is_file():
+                shutil.rmtree(here)
+                shutil.copytree(source, here)
+                (here / "shared_from.txt").write_text(
+                    f"Copied from {source}, a run of the same deck, header, cells and corner.\n")
+                print(f"{name}: the run of {source}, with the same digest, is used")
+            else:
+                simulate(name, here, post)
+                record.write_text(f"{here}\n")
+    figures = read_figures(here / "run.log")
     figures.update(read_figures(here / "post.log"))
     return figures
 
 
 def run_blocks(names, folder, extra=None):
-    """Every named block deck, side by side, one ngspice thread each."""
-    jobs = {name: BLOCKS[name] for name in names}
-    jobs.update(extra or {})
+    """Every named block deck, side by side, one ngspice thread each. Runs are shared with the
+    other bench of the same signoff run (run_block)."""
+    jobs = dict(extra or {})
+    jobs.update({name: BLOCKS[name] for name in names})
+    shared = folder.parent.parent / SHARED
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_block, name, deck, post, folder)
+        futures = {name: pool.submit(run_block, name, deck, post, folder, shared)
                    for name, (deck, post) in jobs.items()}
         figures = {name: future.result() for name, future in futures.items()}
     if "thresholds" in figures:

@@ -195,3 +195,89 @@ def test_transistor_sampling_needs_holds():
     short = {name: values[:1200] for name, values in table.items()}
     with pytest.raises(MeasureError):
         driver.transistor_sampling(short, 1.8)
+
+
+def signoff_files(tmp_path, monkeypatch, bench, cells="X1 a b slice\n", vdd="1.8"):
+    """signoff's header and cells for one bench's run folder, as the environment names them."""
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f"* tt\n.param vdd={vdd}\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n{cells}")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return folder
+
+
+def deck(tmp_path, monkeypatch, text="block deck\nR1 a b 1k\n.end\n"):
+    monkeypatch.setattr(driver, "ROOT", tmp_path)
+    (tmp_path / "block.sp").write_text(text)
+    return "block.sp"
+
+
+def key_of(tmp_path, monkeypatch, bench, **files):
+    folder = signoff_files(tmp_path, monkeypatch, bench, **files)
+    driver.write_deck(deck(tmp_path, monkeypatch), folder / "block")
+    return driver.run_key(folder / "block" / "deck.sp")
+
+
+def test_run_key_ignores_folders_and_comments(tmp_path, monkeypatch):
+    assert key_of(tmp_path, monkeypatch, "model") == key_of(tmp_path, monkeypatch, "agreement")
+
+
+@pytest.mark.parametrize("change", [{"cells": "X1 a b slice_long\n"}, {"vdd": "1.62"}])
+def test_run_key_sees_the_circuit_and_the_corner(tmp_path, monkeypatch, change):
+    assert key_of(tmp_path, monkeypatch, "model") != key_of(tmp_path, monkeypatch, "agreement", **change)
+
+
+def counting_simulation(monkeypatch, fail_first=False):
+    """simulate() stood in by one that writes a figure and counts its calls."""
+    calls = []
+
+    def simulate(name, here, post):
+        calls.append(here)
+        if fail_first and len(calls) == 1:
+            raise MeasureError(f"{name}: ngspice failed")
+        (here / "run.log").write_text(f"settle_ns = {len(calls)}.5\n")
+        (here / "post.log").write_text("lock_ns = 0.25\n")
+
+    monkeypatch.setattr(driver, "simulate", simulate)
+    return calls
+
+
+def test_a_shared_run_is_made_once(tmp_path, monkeypatch):
+    calls = counting_simulation(monkeypatch)
+    shared = tmp_path / "spec" / driver.SHARED
+    first = signoff_files(tmp_path, monkeypatch, "model")
+    one = driver.run_block("resolve", deck(tmp_path, monkeypatch), [], first, shared)
+    second = signoff_files(tmp_path, monkeypatch, "agreement")
+    two = driver.run_block("resolve", deck(tmp_path, monkeypatch), [], second, shared)
+    assert len(calls) == 1
+    assert one == two == {"settle_ns": 1.5, "lock_ns": 0.25}
+    assert (second / "resolve" / "shared_from.txt").read_text().startswith(f"Copied from {first / 'resolve'}")
+
+
+def test_another_circuit_is_simulated_again(tmp_path, monkeypatch):
+    calls = counting_simulation(monkeypatch)
+    shared = tmp_path / "spec" / driver.SHARED
+    first = signoff_files(tmp_path, monkeypatch, "model")
+    driver.run_block("resolve", deck(tmp_path, monkeypatch), [], first, shared)
+    second = signoff_files(tmp_path, monkeypatch, "agreement", vdd="1.62")
+    two = driver.run_block("resolve", deck(tmp_path, monkeypatch), [], second, shared)
+    assert len(calls) == 2
+    assert two["settle_ns"] == 2.5
+    assert not (second / "resolve" / "shared_from.txt").exists()
+
+
+def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
+    calls = counting_simulation(monkeypatch, fail_first=True)
+    shared = tmp_path / "spec" / driver.SHARED
+    first = signoff_files(tmp_path, monkeypatch, "model")
+    with pytest.raises(MeasureError):
+        driver.run_block("resolve", deck(tmp_path, monkeypatch), [], first, shared)
+    second = signoff_files(tmp_path, monkeypatch, "agreement")
+    two = driver.run_block("resolve", deck(tmp_path, monkeypatch), [], second, shared)
+    assert len(calls) == 2
+    assert two["settle_ns"] == 2.5

@@ -283,11 +283,14 @@ their extracted layouts:
 
 The bench prints every parameter with the figure it comes from, then runs the model on the
 64-sample record at the working code and at DUTY 0. The `agreement` bench runs the whole-circuit
-sine deck beside the same block decks and drives the model with the whole circuit's own CLK falls
+sine deck and the same block decks and drives the model with the whole circuit's own CLK falls
 and the sampling instant fitted to its own hold nodes, so that what is compared is what follows
 the hold. It prints the codes in which the two differ and, for sample 10 of the record, the
 stage-2 output of the preamp nearest the held input at the evaluation edge and at the hold end
-from both.
+from both. Within one signoff run, a block run whose deck, signoff header and cells (comments
+aside) and corner settings are the same as one that the other bench has finished is copied from
+that bench's folder, with a `shared_from.txt` that names it, so the three block runs at tt are
+made once.
 
 In the CI run on 4f2e91b the model and the transistors are 0.40 dB apart at tt (25.76 against
 25.36 dB), but 9 of the 64 codes differ, each by one code, against the own row's 2. The model's
@@ -398,9 +401,11 @@ sine bench at tt, which printed an SNDR of 25.36 dB), and `make test` on commit 
 seconds, the install included.
 
 `.ci/run` installs the Python packages, builds the encoder netlist, its Icarus image and the layout,
-runs `make test`, then runs `signoff run` on every configuration in `signoff/` side by side, each
-into its own log under `build/ci/` and its own `build/signoff/NAME/`. It prints both logs in the
-order of the configurations and then `signoff/pending`, and fails if either run fails.
+runs `make test`, then runs `signoff run` on every configuration in `signoff/`, one after the
+other on every core, each into its own log under `build/ci/` and its own `build/signoff/NAME/`.
+signoff's time-outs count wall-clock minutes, and two runs side by side would share each core. CI
+prints both logs in the order of the configurations and then `signoff/pending`, and fails if
+either run fails.
 
 Four runs are too long for CI and are made by hand. `make model-records` writes the model's
 long records into `doc/model_records.rst` (see "The model"). `make crossings` runs each block's shortest bench
