@@ -165,33 +165,30 @@ def simulate(name, here, post):
         raise MeasureError(f"{name}: {' '.join(post)} failed: {measured.stderr.strip()[-300:]}")
 
 
-def run_block(name, deck, post, folder, shared=None):
+def run_block(name, deck, post, folder, shared):
     """Run one deck in its own folder, then its measurement; the figures of both.
 
-    With shared, a folder of the same signoff run, a run with the same digest (run_key) that
-    another bench has finished is copied in place of a new one, and a run that another bench is
-    making is waited for. A run that failed leaves no record there, so it is made again.
+    shared is a folder of the same signoff run. A run with the same digest (run_key) that
+    another bench has finished there is copied in place of a new one, and a run that another
+    bench is making is waited for. A run that failed leaves no record, so it is made again.
     """
     here = folder / name
     write_deck(deck, here)
-    if shared is None:
-        simulate(name, here, post)
-    else:
-        shared.mkdir(parents=True, exist_ok=True)
-        key = run_key(here / "deck.sp")
-        with open(shared / f"{key}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            record = shared / f"{key}.done"
-            source = Path(record.read_text().strip()) if record.is_file() else None
-            if source is not None and source != here and (source / "run.log").is_file():
-                shutil.rmtree(here)
-                shutil.copytree(source, here)
-                (here / "shared_from.txt").write_text(
-                    f"Copied from {source}, a run of the same deck, header, cells and corner.\n")
-                print(f"{name}: the run of {source}, with the same digest, is used")
-            else:
-                simulate(name, here, post)
-                record.write_text(f"{here}\n")
+    shared.mkdir(parents=True, exist_ok=True)
+    key = run_key(here / "deck.sp")
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = shared / f"{key}.done"
+        source = Path(record.read_text().strip()) if record.is_file() else None
+        if source is not None and (source / "run.log").is_file():
+            shutil.rmtree(here)
+            shutil.copytree(source, here)
+            (here / "shared_from.txt").write_text(
+                f"Copied from {source}, a run of the same deck, header, cells and corner.\n")
+            print(f"{name}: the run of {source}, with the same digest, is used")
+        else:
+            simulate(name, here, post)
+            record.write_text(f"{here}\n")
     figures = read_figures(here / "run.log")
     figures.update(read_figures(here / "post.log"))
     return figures
@@ -200,8 +197,8 @@ def run_block(name, deck, post, folder, shared=None):
 def run_blocks(names, folder, extra=None):
     """Every named block deck, side by side, one ngspice thread each. Runs are shared with the
     other bench of the same signoff run (run_block)."""
-    jobs = dict(extra or {})
-    jobs.update({name: BLOCKS[name] for name in names})
+    jobs = {name: BLOCKS[name] for name in names}
+    jobs.update(extra or {})
     shared = folder.parent.parent / SHARED
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_block, name, deck, post, folder, shared)
