@@ -196,7 +196,8 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
        signoff's time-outs count wall-clock minutes. The duty deck runs on KLU, which printed the
        same figures at tt, ss_cold and ff_hot as Sparse and took 388 against 497 CPU seconds at
        tt (``signoff sim``, one run each, side by side). The model and agreement benches at tt
-       share their three block runs (``model/driver.py``, ``run_block``). The th deck stays on
+       share their three block runs, and the agreement bench shares the sine bench's run, which
+       the same driver makes (``model/driver.py``, ``run_block``). The th deck stays on
        Sparse: on KLU, with Sparse for its noise analysis, it took 817 CPU seconds at tt against
        614 on Sparse (two runs at different times, so not a clean comparison), and its SNDR
        moved by 0.36 dB.

@@ -79,8 +79,10 @@ def duty_plot(duty, name, target):
 
 
 def read_transistor_spectrum(jarf):
-    folder = jarf / "spec" / "sine" / "tt"
-    codes = sine_codes(folder)
+    # the sine bench runs its deck in a folder of its own, with signoff's header beside it
+    bench = jarf / "spec" / "sine" / "tt"
+    folder = bench / "sine"
+    codes = sine_codes(folder, bench / "header.spice")
     sndr = sndr_db(codes, SIGNAL_BIN)
     printed = bench_figures(folder, ["sndr_db"])["sndr_db"]
     if abs(sndr - printed) > 0.005:

@@ -61,10 +61,11 @@ def duty_by_code(folder):
     return np.array([figures[name] for name in names])
 
 
-def sine_codes(folder):
-    """The 64 codes of a whole-circuit sine run, taken as the sine bench takes them."""
+def sine_codes(folder, deck=None):
+    """The 64 codes of a whole-circuit sine run, taken as the sine bench takes them, with the
+    supply that deck (the run's run.sp unless given) sets."""
     folder = run_folder(folder)
-    vdd = deck_parameter(folder / "run.sp", "vdd")
+    vdd = deck_parameter(deck or folder / "run.sp", "vdd")
     _, codes = captured_codes(read_capture(folder / "sine.txt"), vdd, WARMUP + RECORD_LENGTH)
     return codes[WARMUP:]
 

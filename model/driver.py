@@ -1,4 +1,6 @@
-"""The model and agreement benches: block decks at signoff's corner, then the real-number model."""
+"""The sine, model and agreement benches: block decks at signoff's corner, then the real-number
+model. The sine bench is the whole-circuit sine deck alone, run here so that the agreement bench
+of the same signoff run can share its run."""
 import argparse
 import fcntl
 import hashlib
@@ -349,6 +351,17 @@ def transistor_stage2(table, vdd, sample_times):
     return np.array(edge), np.array(end)
 
 
+def sine_bench():
+    """The whole-circuit sine deck and its measurement, with their figures as printed."""
+    folder = run_dir()
+    figures = run_blocks([], folder, extra={"sine": SINE})
+    for line in (folder / "sine" / "post.log").read_text().splitlines():
+        if "=" not in line:
+            print(line)
+    for name, value in figures["sine"].items():
+        emit(name, value)
+
+
 def agreement_bench():
     folder = run_dir()
     figures = run_blocks(BLOCKS, folder, extra={"sine": SINE})
@@ -395,6 +408,6 @@ def agreement_bench():
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["model", "agreement"])
+    parser.add_argument("bench", choices=["sine", "model", "agreement"])
     arguments = parser.parse_args()
-    main(model_bench if arguments.bench == "model" else agreement_bench)
+    main({"sine": sine_bench, "model": model_bench, "agreement": agreement_bench}[arguments.bench])

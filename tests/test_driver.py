@@ -281,3 +281,19 @@ def test_a_failed_run_is_not_shared(tmp_path, monkeypatch):
     two = driver.run_block("resolve", deck(tmp_path, monkeypatch), [], second, shared)
     assert len(calls) == 2
     assert two["settle_ns"] == 2.5
+
+
+def test_sine_bench_prints_the_deck_figures_once(tmp_path, monkeypatch, capsys):
+    folder = signoff_files(tmp_path, monkeypatch, "sine")
+    monkeypatch.setattr(driver, "SINE", (deck(tmp_path, monkeypatch), []))
+
+    def simulate(name, here, post):
+        (here / "run.log").write_text("Note: no figure here\n")
+        (here / "post.log").write_text("codes: 0 15 1 14\nsndr_db = 25.3556\nsndr_ideal_db = 25.2653\n")
+
+    monkeypatch.setattr(driver, "simulate", simulate)
+    driver.sine_bench()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["codes: 0 15 1 14", "sndr_db = 25.3556", "sndr_ideal_db = 25.2653"]
+    assert (tmp_path / "spec" / driver.SHARED).is_dir()
+    assert folder.name == "tt"

@@ -72,6 +72,21 @@ def test_sine_codes_skip_the_warmup(tmp_path):
         sine_codes(tmp_path)
 
 
+def test_sine_codes_take_the_supply_from_the_given_header(tmp_path):
+    # run.sp's supply, three times the capture's, reads no bit high
+    codes = [(3 * n + 1) % 16 for n in range(WARMUP + RECORD_LENGTH)]
+    write_wrdata(tmp_path / "sine.txt", capture_table(codes))
+    (tmp_path / "header.spice").write_text(f"* tt\n.param vdd={VDD}\n")
+    (tmp_path / "run.sp").write_text(f"title\n.param vdd={3 * VDD}\n")
+    assert list(sine_codes(tmp_path, tmp_path / "header.spice")) == codes[WARMUP:]
+    try:
+        assert list(sine_codes(tmp_path)) != codes[WARMUP:]
+    except MeasureError:
+        pass
+    with pytest.raises(MeasureError, match="missing"):
+        sine_codes(tmp_path, tmp_path / "none.spice")
+
+
 def test_model_record_reads_back_its_run(vvp, tmp_path):
     length, signal_bin = 16, 3
     params = ideal(samples=WARMUP + length + EXTRA_SAMPLES, in_frequency_hz=signal_bin / length * 400e6)

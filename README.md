@@ -290,7 +290,9 @@ stage-2 output of the preamp nearest the held input at the evaluation edge and a
 from both. Within one signoff run, a block run whose deck, signoff header and cells (comments
 aside) and corner settings are the same as one that the other bench has finished is copied from
 that bench's folder, with a `shared_from.txt` that names it, so the three block runs at tt are
-made once.
+made once. The sine bench runs through the same driver (`python3 -m model.driver sine`, the
+whole-circuit sine deck and `measure.sine` in `build/signoff/jarf/spec/sine/tt/sine/`), so the
+agreement bench shares its run too.
 
 In the CI run on 4f2e91b the model and the transistors are 0.40 dB apart at tt (25.76 against
 25.36 dB), but 9 of the 64 codes differ, each by one code, against the own row's 2. The model's
