@@ -201,7 +201,15 @@ Figures are from ``signoff sim`` runs on the schematic unless a row says otherwi
        Sparse: on KLU, with Sparse for its noise analysis, it took 817 CPU seconds at tt against
        614 on Sparse (two runs at different times, so not a clean comparison), and its SNDR
        moved by 0.36 dB.
-     - CI's own timing: ``.ci/run`` on a clean clone of 9195a00 with an empty HOME, on 8 cores
+     - CI's own timing: ``.ci/run`` on a clean clone of 2649af8 with an empty HOME, on 8 cores
+       with nothing else running, took 103.2 minutes and 741 CPU minutes (737 user, 3.5 system)
+       and exited 0. core.toml, run first, ended SIGNOFF PASS (benches 466 s). jarf.toml's rows
+       took 4985 s and its three planted faults 691 s; it ended SIGNOFF OPEN, with only the rows
+       of ``signoff/pending`` missed and at their recorded figures (eval_margin -0.178 to -0.360
+       ns, agreement_codes 9). The th bench took 1252, 1483 and 1239 s at tt, ss_cold and
+       ff_hot, and the ramp 1575 to 1970 s, on a machine where th at tt alone took 614 s earlier
+       the same day. CI is still over its 30-minute aim. Before that, ``.ci/run`` on a clean
+       clone of 9195a00 with an empty HOME, on 8 cores
        with nothing else running, took 117.7 minutes and 829 CPU minutes (825 user, 3.6 system)
        and exited 1. core.toml's benches took 1663 s, jarf.toml's rows 6119 s and its three planted
        faults 891 s, about twice 4f2e91b's, on a machine where a lone core duty bench at tt (two
